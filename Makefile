@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := bias preamp feedback holder disc
+BENCHES := noise tot_sweep psrr ripple threshold power stability startup channel
+CORNERS := tt ss_cold ss_hot ff_hot
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCKS := $(CELLS:%=block_%)
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: setup netlists rtl sim run test check clean
+
+APT_PACKAGES := make tcl tcllib rsync
+TOOLS := ngspice xschem iverilog signoff
+
+setup:
+	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package > /dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	@mkdir -p $(HOME)/.xschem
+
+netlists: setup $(NETLISTS)
+
+rtl: setup build/rtl/tot_counter
+
+build/rtl/tot_counter: rtl/tot_counter_cosim.sv rtl/tot_counter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+sim: netlists rtl
+	@case " $(BENCHES) $(BLOCKS) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; one of: $(BENCHES) $(BLOCKS)"; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+
+
+run: netlists rtl
+	signoff sim signoff/channel.toml channel --corner tt
+
+test: setup
+	tclsh tests/run.tcl
+
+check: netlists rtl test
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1; code=$$?; cat $$log; [ $$code = 0 ] || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
