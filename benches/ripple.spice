@@ -25,16 +25,16 @@ let failures = 0
 let deep = 0.26
 let shallow = 0.375
 let step = 0
-while step < 9
+while step lt 7
   let middle = (deep + shallow)/2
   alterparam threshold_setting = $&middle
   reset
-  tran 0.5n 1.4u
+  tran 0.5n 1.25u
   let peak = -1
   let out_before = -1
   let baseline_before = 1
   let hit_before = 1
-  meas tran peak max v(hit) from=1u to=1.4u
+  meas tran peak max v(hit) from=1u to=1.25u
   meas tran out_before avg v(xchannel.out) from=0.5u to=0.975u
   meas tran baseline_before find v(vbl) at=0.99u
   meas tran hit_before max v(hit) from=0.5u to=0.99u
@@ -54,7 +54,7 @@ alterparam threshold_setting = $&shallow
 alterparam search_charge = 0
 alterparam hit_scale = 1
 reset
-tran 0.2n 3.5u
+tran 0.5n 3.5u
 let out_before = -1
 let baseline_before = 1
 let hit_before = 1

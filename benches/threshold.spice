@@ -18,7 +18,7 @@ let fires = 0
 let below = 1f
 let above = 3f
 let step = 0
-while step < 9
+while step lt 9
   if step eq 0
     let trial = above
   else

@@ -19,7 +19,7 @@ let failures = 0
 let deep = 0.26
 let shallow = 0.375
 let step = 0
-while step < 9
+while step lt 9
   let middle = (deep + shallow)/2
   alterparam threshold_setting = $&middle
   reset

@@ -56,3 +56,95 @@ Comparisons in ngspice control lines
 In the first benches, ``let settled = a < b & c < d`` failed with "vector not available",
 because ngspice's control language reads ``<``, ``>`` and ``&`` as redirections. The benches
 use ``lt``, ``gt``, ``and`` and ``or``.
+
+Nanoamp tail gate lagging AVDD
+------------------------------
+
+With the bias network's real outputs, the Krummenacher tail added 36 mV/V of AVDD ripple at OUT
+at 1 MHz. Its gate node, a 100 nA diode of about 340 kOhm, lagged AVDD through a few fF of line
+capacitance to AVSS, so the tail current moved with the supply, and half of that went into IN.
+The tail gate is now fed through 270 kOhm of rhigh and held to AVDD by 1 pF; the same run then
+gave 15.7 mV/V.
+
+Tail drain junction on AVDD
+---------------------------
+
+The remaining 15.7 mV/V from the feedback cell came from the tail's drain junction: its lower
+half, 4 um wide in an n-well on AVDD, put about 4 fF between AVDD and the common source. The
+lower half is now 1 um wide, and the feedback cell's share is 4.4 mV/V.
+
+Ripple step at OUT from the folding cascode
+-------------------------------------------
+
+Each 20 mV step of AVDD moves OUT by about 14 mV for 10 to 20 ns. The folding-source cascode
+(195 um wide) couples about 0.1 pF of gate-drain and drain-junction capacitance from
+AVDD-following nodes into the folding node, and that charge reaches OUT through the folded
+cascode before the loop answers. A narrower cascode lowers the step (65 um halves it) but costs
+supply rejection at 1 MHz and headroom at ss_cold, so the width stays. The discriminator's
+8 mV hysteresis and the average baseline check keep the ripple bench at zero false hits at tt;
+the corners are still to be run.
+
+Strip charged by its leakage before power-up
+--------------------------------------------
+
+With AVDD at 0 V the strip's 5 nA charges IN to about 0.57 V, and after power-up the pair
+discharges it at 50 nA, so the channel is ready only after about 62 us, against the plan's
+50 us. A switch from IN to a replica of the input device, closed by POR, brought this to
+22 us, but it made the channel's operating point fail gmin stepping, and source stepping then
+left the power-on latch high in some runs of the ToT sweep. The switch was removed; the start-up
+bench prints the ready time.
+
+Operating point in one mismatch sample
+--------------------------------------
+
+In sample 15 of the 30-sample threshold run, the operating point fails gmin and source
+stepping and ngspice falls back to a transient start, which leaves OUT at the upper rail. The
+bench sees it and prints no threshold for that sample.
+
+Discriminator hysteresis from a cross-coupled load
+--------------------------------------------------
+
+A cross-coupled load gave a hysteresis spread of 3.7 mV sigma and 2.6 mV of kickback on OUT,
+because the load mismatch adds to the hysteresis directly and the latch swings M1's drain by
+0.36 V. A linear first stage with a 0.35 uA current switched by HIT now sets 8 mV, with 0.23 mV
+sigma.
+
+Discriminator offset from a three-mirror second stage
+-----------------------------------------------------
+
+A second stage of two nMOS mirrors and a pMOS mirror gave 1.5 to 4 mV of corner-dependent
+systematic offset from the drain-voltage differences at the trip point. The second stage is now
+one small device (M5) sized to trip where both first-stage drains are equal.
+
+Holder offset with an unsaturated mirror
+----------------------------------------
+
+In the first holder the nMOS mirror diode at 0.5 nA sat at 44 mV, below 4 Ut, and gave 11 mV of
+offset; a symmetric OTA cancelled that but had three mirrors in its offset (2.5 mV sigma), and 4
+of 30 samples then left OUT more than 5 mV from VBL. The holder is now a five-transistor OTA with
+a cascoded mirror and a 1/8 um pair, at 1.18 mV sigma (200 seeds, scratch run).
+
+Holder preset error from the replica's drain voltage
+----------------------------------------------------
+
+The 20-finger replica runs with its drain at its gate, while the sink's drain sits at IN, about
+45 mV higher; DIBL put the preset 1 to 5 mV off on HOLD, 2 to 10 mV on OUT, and the holder's
+0.2 ms time constant kept it there past 50 us. A trim finger at three times the sink's length
+now corrects it, and a release circuit keeps the preset switch on 1.2 to 2.2 ms after POR so
+that the large mirror settles first.
+
+Bias start-up and the power-on timer
+------------------------------------
+
+The pMOS cascode gate was first fed from the nanoamp chain, which needs that gate to start, so
+nothing started; it is now fed from the reference. The power-on timer was then fooled while the
+cascode gate came up slowly, and briefly charged at microamps; a 1 uA cascode-bias branch and
+smaller cascodes fixed it. A single long device for 100 nA came out 1.6 to 2.5 times high,
+depending on the corner, because longer channels have a lower threshold here; ratios are now
+set by finger count only.
+
+Device length limit
+-------------------
+
+The kit's MOS PCell stops at 10 um. Longer devices are series stacks, and the preamplifier's
+16 um sink and replica were redrawn at 10 um with the same W/L.

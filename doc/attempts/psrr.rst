@@ -1,0 +1,37 @@
+Supply rejection at 1 MHz
+=========================
+
+The specification asks for at least 30 dB from AVDD to OUT at 1 MHz. With the 13.5 pF input and
+the pair's 0.74 uS, a ripple current at the folding node reaches OUT with a gain of about
+15.7 kOhm at 1 MHz, so 30 dB needs less than 2 uA/V of ripple current there. These are the
+attempts so far, each run at tt with an AC source of 1 V on AVDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 20 20
+
+   * - #
+     - Change
+     - Run
+     - Rejection
+   * - 1
+     - Cascoded folding source, cascode gate from a 5 uA pMOS stack, folded cascode's gate
+       from a resistor fed by a constant current. The source's gate lagged AVDD through its
+       filter resistor's substrate capacitance, and its cascode gate lagged through the
+       cascode's own gate capacitance.
+     - preamplifier with ideal bias currents, first sizing deck
+     - 14 dB, then 17 dB with the filter resistor's body on AVDD
+   * - 2
+     - nMOS cascode on the input device, cascode gate taken from the folding diode through
+       R1 and held to AVDD by 3 pF, 4.5 pF on the source's filtered gate, self-cascode tail on
+       the Krummenacher pair. Larger folding devices (L = 2 um, W doubled) were tried on top
+       and did not lower the 2.3 uA/V, which is set by the cascode's intrinsic gain of about 45
+       and the source's 15 kOhm in this kit.
+     - channel with ideal bias currents
+     - 30.1 dB
+   * - 3
+     - The bias network's own outputs added ripple (IB_TAIL's gate node lagged AVDD, the tail's
+       drain junction sat on AVDD). The tail gate now has 270 kOhm and 1 pF to AVDD and the
+       tail's lower half is 1 um wide.
+     - ``make sim BENCH=psrr CORNER=tt``
+     - 25.5 dB (22.5 dB before the tail changes)

@@ -29,7 +29,29 @@ turns the ToT into a code and runs beside the transistors through ngspice's d_co
 
 ## Results
 
-RESULTS_TABLE
+The figures are from one `signoff run signoff/channel.toml` on the schematic (no layout is drawn
+yet), at the typical corner (tt: 1.2 V, 27 C); `make sim BENCH=name CORNER=tt` reproduces each.
+The CPU time is the user time of one bench at tt on one thread, measured with `/usr/bin/time`. The other corners are not closed yet, and
+`signoff/pending` lists every row that is unmet or unbuilt, with its figures.
+
+| Row | Bench | Limit | tt | CPU |
+|---|---|---|---|---|
+| enc (ENC, a .noise estimate) | noise | at most 1500 e- | 966 e- (input device 696, folding source 581, parallel 167) | 19 s |
+| linearity, 5 to 100 fC | tot_sweep | at most 10% | 4.2% | 106 s |
+| linearity_3fc (stretch) | tot_sweep | at most 10% | 6.3% | (same run) |
+| tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.12 us | (same run) |
+| psrr at 1 MHz | psrr | at least 30 dB | 25.5 dB, unmet | 3 s |
+| false_hits | ripple | 0 | 0 | 107 s |
+| dispersion (30 samples) | threshold | sigma at most 0.3 fC | 1 of 30 samples without an operating point | about 70 s a sample |
+| power | power | at most 800 uW | 426 uW | 7 s |
+| preamp_pm | stability | at least 60 deg | 88.6 deg at 18.5 MHz | 9 s |
+| holder_pm | stability | at least 45 deg | 72.8 deg at 660 Hz | (same run) |
+| startup (bias settling) | startup | at most 10 us | 1.5 us; channel ready after 62 us, 64 us after a late IREF | 32 s |
+| main_tt (code at 100 fC) | channel | 59 to 101 counts | 84 counts (ToT 2.117 us) | 22 s |
+| counter (code against ToT / 25 ns) | channel | at most 1 count | 0.69 counts | (same run) |
+
+The gain at OUT is 25.9 mV/fC, and the design's nominal 2 fC setting of VTHR is 0.33 V with VBL
+at 0.38 V; the bisection in the ToT sweep finds the 2 fC threshold at 0.334 V.
 
 ## Use
 
@@ -49,7 +71,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 
 While designing, `make sim BENCH=name CORNER=tt` runs one bench at one corner. The benches are
 noise, tot_sweep, psrr, ripple, threshold, power, stability, startup and channel, and the block
-benches block_bias, block_preamp, block_holder and block_disc; the corners are tt, ss_cold,
+benches block_bias, block_holder and block_disc; the corners are tt, ss_cold,
 ss_hot and ff_hot.
 
 ## Layout of the project
