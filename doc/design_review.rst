@@ -97,3 +97,10 @@ the last column come from the runs listed in the README's table of results.
      - The holder is never frozen. The power-on pulse is timed by a capacitor charged from
        the bias network, so it lasts until IREF is present.
      - startup bench (late_ready_us)
+
+At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
+the runs named. Finding 3 needs the ss_cold runs, whose operating point does not converge yet,
+and finding 7 is not met (25.5 dB at tt); both stand in the pending list. The supply dip of
+case 12 was run on the bias network alone: dips to 0.3 V or below re-arm the power-on pulse,
+shallower dips do not, and the holder then recovers HOLD at its slew rate, since it is never
+frozen.

@@ -148,3 +148,13 @@ Device length limit
 
 The kit's MOS PCell stops at 10 um. Longer devices are series stacks, and the preamplifier's
 16 um sink and replica were redrawn at 10 um with the same W/L.
+
+Budgets the first cut does not hold
+-----------------------------------
+
+The folding source adds 581 e- against the input device's 696 e- at tt (noise bench), 70% of
+its noise power against the plan's 20%: at 1.08 V there is no headroom for a larger overdrive or
+a degeneration resistor, and the total of 966 e- still meets the ENC row. The bias network draws
+90 uA with the local diodes against the plan's 80 uA, because its outputs alone sum to 86 uA;
+the channel's power of 426 uW is well inside the row. The channel is ready 62 us after AVDD
+rather than 50 us (see the strip's leakage above).
