@@ -33,7 +33,7 @@ the last column come from the runs listed in the README's table of results.
      - At ss_cold a cascoded output sink and the discriminator's pMOS pair need VBL ranges that
        do not overlap.
      - high
-     - One long nMOS output sink (16/16 um at 10 uA), VBL at 0.38 V, the Krummenacher pair in
+     - One long nMOS output sink (10/10 um at 10 uA), VBL at 0.38 V, the Krummenacher pair in
        its own well on its common source. The power bench prints the saturation margins.
      - every bench at ss_cold; power bench margins
    * - 4

@@ -8,10 +8,10 @@ Preamplifier gain too low with one long output sink
 
 The first preamplifier had a 50 uA folding branch and one long nMOS output sink. Its
 open-loop gain was about 250 (48 dB), because the kit's long devices have an Early voltage
-of only 3 to 10 V at these currents (a 16 um nMOS at 50 uA gave about 100 kOhm), and the
+of only 3 to 10 V at these currents (an 8 um nMOS at 50 uA gave 100 to 230 kOhm), and the
 input device's own 6 kOhm output resistance loaded the folding node. An nMOS cascode now holds
 the input device's drain, so the folding node is high impedance, and the output branch runs
-at 10 uA, where the 16/16 um sink gives about 0.6 MOhm. The loop gain is 66 dB at 10 kHz.
+at 10 uA, where the 10/10 um sink gives about 0.6 MOhm. The loop gain is 66 dB at 10 kHz.
 
 Krummenacher pair loading OUT
 -----------------------------
