@@ -14,10 +14,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: setup netlists rtl sim run test check clean
+LAYOUTS := feedback holder preamp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-APT_PACKAGES := make tcl tcllib rsync
-TOOLS := ngspice xschem iverilog signoff
+.PHONY: setup netlists rtl layout sim run test check margins crossings pictures clean
+
+APT_PACKAGES := tcl tcllib rsync
+TOOLS := ngspice xschem iverilog magic klayout signoff
 
 setup:
 	@missing=""; for package in $(APT_PACKAGES); do dpkg -s $$package > /dev/null 2>&1 || missing="$$missing $$package"; done; \
@@ -38,11 +41,39 @@ build/netlists/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+layout: setup $(foreach cell,$(LAYOUTS),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
+
+# each script writes CELL.mag and the final CELL.gds into build/layout
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "$@ was not written"; exit 1; }
+
 sim: netlists rtl
 	@case " $(BENCHES) $(BLOCKS) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; one of: $(BENCHES) $(BLOCKS)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
+
+# schematic-only runs outside CI; their figures are recorded in doc/crossings.rst
+DESIGN := design/channel.toml
+CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := margins block_bias block_holder block_disc
+
+margins: netlists
+	@mkdir -p build/design
+	for corner in $(filter-out $(CROSSINGS),$(CORNERS)) ; do \
+	  signoff sim $(DESIGN) margins --schematic --corner $$corner | tee build/design/margins.$$corner.log ; \
+	done
+
+crossings: netlists
+	@mkdir -p build/design
+	for corner in $(CROSSINGS) ; do for bench in $(CROSSING_BENCHES) ; do \
+	  signoff sim $(DESIGN) $$bench --schematic --corner $$corner | tee build/design/$$bench.$$corner.log ; \
+	done ; done
+
+pictures: layout
+	for cell in $(LAYOUTS) ; do $$PYTHON_EXE layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1 ; done
 
 run: netlists rtl
 	signoff sim signoff/channel.toml channel --corner tt
@@ -50,7 +81,7 @@ run: netlists rtl
 test: setup
 	tclsh tests/run.tcl
 
-check: netlists rtl test
+check: netlists rtl layout test
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  signoff run $$config > $$log 2>&1; code=$$?; cat $$log; [ $$code = 0 ] || status=1; \

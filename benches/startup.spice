@@ -16,7 +16,7 @@ save v(avdd) v(xchannel.out) v(vbl) v(hit)
 save @n.xchannel.xcore.xbias.xmfoldcasc.nsg13_lv_nmos[ids] @n.xchannel.xcore.xbias.xmsinkcasc.nsg13_lv_pmos[ids]
 save @n.xchannel.xcore.xbias.xmvcascasc.nsg13_lv_pmos[ids] @n.xchannel.xcore.xbias.xmtailcasc.nsg13_lv_nmos[ids]
 save @n.xchannel.xcore.xbias.xmholdcasc.nsg13_lv_nmos[ids] @n.xchannel.xcore.xbias.xmreplcasc.nsg13_lv_pmos[ids]
-save @n.xchannel.xcore.xbias.xmdisccasc.nsg13_lv_nmos[ids]
+save @n.xchannel.xcore.xbias.xmdisccasc.nsg13_lv_nmos[ids] @n.xchannel.xcore.xbias.xmcasc.nsg13_lv_nmos[ids]
 tran 20n 120u
 let fold = @n.xchannel.xcore.xbias.xmfoldcasc.nsg13_lv_nmos[ids]
 let sink = @n.xchannel.xcore.xbias.xmsinkcasc.nsg13_lv_pmos[ids]
@@ -25,10 +25,11 @@ let tail = @n.xchannel.xcore.xbias.xmtailcasc.nsg13_lv_nmos[ids]
 let hold = @n.xchannel.xcore.xbias.xmholdcasc.nsg13_lv_nmos[ids]
 let replica = @n.xchannel.xcore.xbias.xmreplcasc.nsg13_lv_pmos[ids]
 let disc = @n.xchannel.xcore.xbias.xmdisccasc.nsg13_lv_nmos[ids]
+let cascode = @n.xchannel.xcore.xbias.xmcasc.nsg13_lv_nmos[ids]
 let supply_95 = 0.95*v(avdd)[length(v(avdd)) - 1]
 meas tran supply_up when v(avdd)=$&supply_95 rise=1
 let settle = 0
-foreach branch fold sink vcas tail hold replica disc
+foreach branch fold cascode sink vcas tail hold replica disc
   let current = $branch
   let error = abs(current/current[length(current) - 1] - 1)
   let last = -1

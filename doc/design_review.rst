@@ -97,6 +97,46 @@ the last column come from the runs listed in the README's table of results.
      - The holder is never frozen. The power-on pulse is timed by a capacitor charged from
        the bias network, so it lasts until IREF is present.
      - startup bench (late_ready_us)
+   * - 13
+     - At ss_cold no bench finds an operating point: the folding diode, 0.34 V of level shift
+       and a cascoded bias sink need about 1.25 V, so the loop rails with OUT at 1.06 V.
+     - high
+     - Folding branch re-budgeted for 1.08 V: wider folding source, cascode gate from its own
+       10 uA branch with an uncascoded sink, folded cascode's gate referred to VBL, plain long
+       Krummenacher tail. Every signal-path device keeps 50 mV of Vds - Vdsat at the four
+       corners.
+     - ``make margins``; every bench at ss_cold
+   * - 14
+     - At ff, 70 C and 1.08 V the folded cascode is 34 mV out of saturation and the supply
+       rejection falls to 13.6 dB.
+     - high
+     - The same re-budget, run at the crossings.
+     - ``make crossings``, doc/crossings.rst
+   * - 15
+     - The power bench's least margin drops negative values, since ``compose`` reads
+       "0.65 -0.22" as one difference.
+     - medium
+     - The margins bench fills its vector element by element and names the device.
+     - ``make margins``
+   * - 16
+     - Mismatch sample 15 at tt and every run at ss_cold reach no operating point by gmin or
+       source stepping.
+     - high
+     - Not fixed. The preset path of the holder was found to change the outcome, but no
+       change tried (capacitive release, pulse-coupled POR, a clamp on IREF, nodesets)
+       converged at every corner and crossing. Listed as pending.
+     - threshold bench, 30 samples; every bench at ss_cold
+   * - 17
+     - The ToT curve is S-shaped, 9.8% at ff_hot against the 10% row.
+     - medium
+     - The bow went with the folding branch's headroom: after the re-bias the same sweep gives
+       1.0% at tt and 5.1% at ff_hot.
+     - tot_sweep bench, row linearity
+   * - 18
+     - Supply rejection below 30 dB.
+     - pending
+     - Fourth attempt recorded with the re-bias; the row stays pending.
+     - psrr bench, row psrr
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
 the runs named. Finding 3 needs the ss_cold runs, whose operating point does not converge yet,

@@ -158,3 +158,93 @@ a degeneration resistor, and the total of 966 e- still meets the ENC row. The bi
 90 uA with the local diodes against the plan's 80 uA, because its outputs alone sum to 86 uA;
 the channel's power of 426 uW is well inside the row. The channel is ready 62 us after AVDD
 rather than 50 us (see the strip's leakage above).
+
+Folding branch above 1.08 V
+---------------------------
+
+At ss_cold no bench found an operating point. The folding diode (0.70 V), 0.34 V across the
+level-shift resistor and a cascoded bias sink needed about 1.25 V, so the sink pulling the
+cascode gate (IB_FOLD) sat at 0.04 to 0.2 V, the loop railed with OUT at 1.06 V, and the folding
+source and both cascodes were out of saturation. The stack was budgeted again for 1.08 V: the
+folding source is now 416u/2u (Vdsat about 0.2 V instead of 0.26 V), its diode carries IB_FOLD
+directly, and the cascode gate comes from a separate 10 uA branch (diode M11 with R1 onto
+IB_CASC), whose uncascoded sink works down to 0.2 V. The sink's ripple current then no longer
+reaches the folding source's gate through the 4.33 mirror. The folded cascode's gate is taken
+from VBL through a replica (M9) at 1/150 of its current density, so the fold sits about
+0.19 V above the baseline and tracks the folded cascode's Vdsat with temperature; a replica
+referred to a resistor on AVSS had put the fold 50 mV high at ss and 50 mV low at ff. Every
+signal-path device keeps at least 50 mV of Vds - Vdsat at the four corners (``make margins``).
+
+Cascode gate lagging AVDD
+-------------------------
+
+The new cascode-bias branch runs at 10 uA, so its node is about 30 kOhm, and the gate
+capacitance of the 600 um folding cascode made it lag AVDD at 1 MHz: the supply rejection at tt
+fell to 21.6 dB. A stiffer branch (30 uA) did not help, which points at the capacitive load
+rather than the sink's output resistance. The cascode is 400 um wide again, the hold capacitor
+C2 is 25 pF (drawn as four 65 um squares, the largest MIM the rules allow), and the psrr bench
+gives 31.6 dB at tt on the schematic (``signoff sim``, with the drawn feedback network).
+
+Least margin lost by compose
+----------------------------
+
+The power bench built its margins with ``compose margins values $&a $&b``, and ngspice reads
+"0.65 -0.22" as one difference, so a negative margin disappeared from the minimum (at ss_cold
+it printed -282.69 mV where the folded cascode was at -376.78 mV). The margins bench fills the
+vector element by element and names the device with the least margin; it was tried with the
+least margin first and last in the list.
+
+Operating point at ss_cold
+--------------------------
+
+After the re-bias the channel settles correctly at ss_cold in a 150 us transient, but its
+operating point still fails gmin and source stepping, and the transient fallback stops on the
+reference node (IREF). The failure is not a second DC solution that could be seen: the
+solution found at the other corners, and in transients at ss_cold, is the only one reached.
+It depends on the stepping path through the holder's preset: with the holder's POR input tied
+low, or the preset switch's gate grounded, the operating point converged at ss_cold, while a
+capacitor in place of the release pMOS converged at ss_cold but not at ss with 1.32 V and
+-20 C. A POR coupled through a capacitor with a pull-down, nodesets on POR, the timer, the
+release node and HOLD, a Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD,
+and the solver options klu, gmin, pivtol and pivrel all failed at ss_cold. The row stays
+pending with this record.
+
+ToT bow
+-------
+
+The ToT curve of the first cut was S-shaped against its fitted line (5 fC 9.8% low at ff_hot).
+The same sweep on the re-biased preamplifier gives 1.0% at tt and 5.1% at ff_hot, so the bow
+went with the folding branch's headroom (the folded cascode sat within 35 mV of triode at tt
+and in triode at ff_hot, and the folding source within 30 mV). Which of the two devices carried it, and
+through which mechanism, was not separated.
+
+Tail of the Krummenacher pair
+-----------------------------
+
+The self-cascode tail kept only 26 mV above saturation at ss_cold. One long device (1u/24u)
+keeps 82 mV there and gave slightly better supply rejection than the self-cascode, because at
+1 MHz the tail's output conductance matters more than its drain junction.
+
+Layout traps
+------------
+
+- Magic's ``ntap`` and ``ptap`` are the kit's tie-resistor devices; painted in a well they make
+  Magic write nBuLay, and LVS then finds a parasitic pnp. Well and substrate taps are drawn
+  with ``nsd``/``nsc`` and ``psd``/``psc``.
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD. The markers must cover
+  the resistor body (PolyRes) and its heads grown by 0.18 um; markers grown from the poly alone
+  gave Rhi.a and Rhi.f errors and no device in LVS. ``layout/resistor_marker.py`` adds them.
+- LVS merges series resistor strips, so long resistors are drawn as straight strips joined at
+  their ends; each strip's body extracts as a floating node, which is harmless.
+- The MOS generator takes ``w`` per finger, where the schematic's ``w`` is the total.
+- A MIM plate's edge fringe is extracted to AVSS even over an AVDD well. On the nanoamp tail's
+  gate 4.4 fF of it cost 0.76 dB of supply rejection, so that gate is the bottom plate over a
+  metal4 AVDD plane; on the folding source's gate (C1) the remaining 2.3 fF to AVSS cost about
+  2 dB, and the extracted core gives 29.2 dB at tt against 31.6 dB on the schematic.
+- A cap_cmim larger than 5625 um^2 breaks the rule table, although the KLayout deck does not
+  flag it; C2 is four squares.
+- The fold node extracts at 60 fF against the 15 fF estimate, mostly between the folding
+  cascode's interleaved strips; taking source and drain vias to opposite finger ends cut it from
+  104 fF. The preamplifier's phase margin did not move (82.7 degrees at tt).
+- Two ``signoff sim`` runs of the same bench share and empty one folder; run them one at a
+  time.

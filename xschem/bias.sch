@@ -8,6 +8,7 @@ C {iopin.sym} -600 -1200 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -600 -1160 0 0 {name=p2 lab=AVSS}
 C {ipin.sym} -600 -1120 0 0 {name=p3 lab=IREF}
 C {iopin.sym} -600 -1080 0 0 {name=p4 lab=IB_FOLD}
+C {iopin.sym} -600 -1040 0 0 {name=p5 lab=IB_CASC}
 C {iopin.sym} -600 -1000 0 0 {name=p6 lab=IB_SINK}
 C {iopin.sym} -600 -960 0 0 {name=p7 lab=IB_VCAS}
 C {iopin.sym} -600 -920 0 0 {name=p8 lab=IB_TAIL}
@@ -350,3 +351,9 @@ C {lab_pin.sym} 12340 -1030 0 1 {name=l229 lab=POR}
 C {lab_pin.sym} 12300 -1000 0 0 {name=l230 lab=porb}
 C {lab_pin.sym} 12340 -970 0 1 {name=l231 lab=AVSS}
 C {lab_pin.sym} 12340 -1000 0 1 {name=l232 lab=AVSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=Mcasc l=4u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 1 {name=l200 lab=IB_CASC}
+C {lab_pin.sym} 1080 -200 0 0 {name=l201 lab=nbias}
+C {lab_pin.sym} 1120 -170 0 1 {name=l202 lab=AVSS}
+C {lab_pin.sym} 1120 -200 0 1 {name=l203 lab=AVSS}
+T {10 uA for the folding cascode gate; no cascode, since that gate sits near 0.24 V at ss_cold} 1160 -210 0 0 0.2 0.2 {}

@@ -9,7 +9,9 @@ C {iopin.sym} -700 -380 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -700 -360 0 0 {name=p3 lab=IN}
 C {iopin.sym} -700 -340 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -700 -320 0 0 {name=p5 lab=FB}
+C {iopin.sym} -700 -310 0 0 {name=p9 lab=VBL}
 C {iopin.sym} -700 -300 0 0 {name=p6 lab=IB_FOLD}
+C {iopin.sym} -700 -290 0 0 {name=p10 lab=IB_CASC}
 C {iopin.sym} -700 -280 0 0 {name=p7 lab=IB_SINK}
 C {iopin.sym} -700 -260 0 0 {name=p8 lab=IB_VCAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.35u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -24,40 +26,55 @@ C {lab_pin.sym} -20 150 0 0 {name=l14 lab=cascn_f}
 C {lab_pin.sym} 20 180 0 1 {name=l15 lab=drain1}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=AVSS}
 T {input cascode, holds the input drain and keeps Cgd off the fold} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M3 l=1u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M3 l=2u w=416u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l17 lab=AVDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l18 lab=fold_gate_f}
 C {lab_pin.sym} 20 -120 0 1 {name=l19 lab=fold_source}
 C {lab_pin.sym} 20 -150 0 1 {name=l20 lab=AVDD}
-T {folding source 260 uA, 4.33 x the diode, Vov about 0.27 V for low noise} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=195u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding source 250 uA, 4.33 x the diode; wide for a Vdsat near 0.2 V, which 1.08 V allows} 60 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4 l=0.5u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=fold_source}
-C {lab_pin.sym} -20 0 0 0 {name=l22 lab=IB_FOLD}
+C {lab_pin.sym} -20 0 0 0 {name=l22 lab=IB_CASC}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=fold}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=AVDD}
-T {folding-source cascode, weak inversion for headroom} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=M5 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding-source cascode; wider loads its gate and costs supply rejection} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -150 0 0 {name=M5 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -180 0 1 {name=l25 lab=AVDD}
-C {lab_pin.sym} -420 -150 0 0 {name=l26 lab=fold_gate}
-C {lab_pin.sym} -380 -120 0 1 {name=l27 lab=fold_gate}
+C {lab_pin.sym} -420 -150 0 0 {name=l26 lab=IB_FOLD}
+C {lab_pin.sym} -380 -120 0 1 {name=l27 lab=IB_FOLD}
 C {lab_pin.sym} -380 -150 0 1 {name=l28 lab=AVDD}
 T {diode of the folding source, 60 uA from IB_FOLD} -340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=2u l=22u model=rppd body=AVDD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -60 0 1 {name=l29 lab=fold_gate}
-C {lab_pin.sym} -400 0 0 1 {name=l30 lab=IB_FOLD}
-T {5.7 k, sets the source Vsd to its Vdsat plus 0.05 V at every corner} -360 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -550 -150 0 0 {name=M11 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -530 -180 0 1 {name=l81 lab=AVDD}
+C {lab_pin.sym} -570 -150 0 0 {name=l82 lab=casc_ref}
+C {lab_pin.sym} -530 -120 0 1 {name=l83 lab=casc_ref}
+C {lab_pin.sym} -530 -150 0 1 {name=l84 lab=AVDD}
+C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=0.5u l=47u model=rppd body=AVDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -60 0 1 {name=l29 lab=casc_ref}
+C {lab_pin.sym} -400 0 0 1 {name=l30 lab=IB_CASC}
+T {cascode-bias diode, 10 uA from IB_CASC, density of M3} -700 -160 0 0 0.2 0.2 {}
+T {cascode gate one diode and R1 below AVDD, source Vsd near Vdsat plus 0.08 V} -360 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -250 -150 0 0 {name=R2 w=0.5u l=120u model=rhigh body=AVDD spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -250 -180 0 1 {name=l31 lab=fold_gate}
+C {lab_pin.sym} -250 -180 0 1 {name=l31 lab=IB_FOLD}
 C {lab_pin.sym} -250 -120 0 1 {name=l32 lab=fold_gate_f}
 T {330 k noise filter, body on AVDD so the gate follows ripple} -210 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -250 -30 0 0 {name=C1 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} -250 -60 0 1 {name=l33 lab=fold_gate_f}
 C {lab_pin.sym} -250 0 0 1 {name=l34 lab=AVDD}
 T {4.5 pF to AVDD, filter corner 100 kHz} -210 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=C2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} -400 70 0 1 {name=l35 lab=IB_FOLD}
+C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=C2A model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 70 0 1 {name=l35 lab=IB_CASC}
 C {lab_pin.sym} -400 130 0 1 {name=l36 lab=AVDD}
-T {3 pF, cascode gate follows AVDD at 1 MHz} -360 90 0 0 0.2 0.2 {}
+T {25 pF as four squares, one MIM being at most 5625 um2: the cascode gate must follow AVDD at 1 MHz against the gate load of M4} -360 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C2B model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 170 0 1 {name=l85 lab=IB_CASC}
+C {lab_pin.sym} -400 230 0 1 {name=l86 lab=AVDD}
+C {sg13g2_pr/cap_cmim.sym} -400 300 0 0 {name=C2C model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 270 0 1 {name=l87 lab=IB_CASC}
+C {lab_pin.sym} -400 330 0 1 {name=l88 lab=AVDD}
+C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=C2D model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 370 0 1 {name=l89 lab=IB_CASC}
+C {lab_pin.sym} -400 430 0 1 {name=l90 lab=AVDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l37 lab=fold}
 C {lab_pin.sym} 380 0 0 0 {name=l38 lab=casc_p_f}
@@ -84,26 +101,26 @@ C {sg13g2_pr/cap_cmim.sym} 850 50 0 0 {name=C3 model=cap_cmim w=26u l=26u m=1 sp
 C {lab_pin.sym} 850 20 0 1 {name=l51 lab=sink_gate_f}
 C {lab_pin.sym} 850 80 0 1 {name=l52 lab=AVSS}
 T {1 pF} 890 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R4 w=0.5u l=38u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R4 w=0.5u l=16u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -280 0 1 {name=l53 lab=IB_VCAS}
 C {lab_pin.sym} 1100 -220 0 1 {name=l54 lab=ref}
-T {20 k, input cascode gate 0.1 V above ref} 1140 -260 0 0 0.2 0.2 {}
+T {input cascode gate 40 mV above ref} 1140 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -50 0 0 {name=R5 w=0.5u l=245u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -80 0 1 {name=l55 lab=ref}
 C {lab_pin.sym} 1100 -20 0 1 {name=l56 lab=AVSS}
-T {127 k, ref about 0.53 V from 4 uA} 1140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M9 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -180 0 1 {name=l57 lab=ref}
+T {127 k, ref about 0.52 V from 4 uA} 1140 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M9 l=0.3u w=150u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 1 {name=l57 lab=VBL}
 C {lab_pin.sym} 1280 -150 0 0 {name=l58 lab=casc_p}
 C {lab_pin.sym} 1320 -120 0 1 {name=l59 lab=casc_p}
-C {lab_pin.sym} 1320 -150 0 1 {name=l60 lab=ref}
-T {replica of M6 at 1 uA, so the fold sits at ref} 1360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M10 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -150 0 1 {name=l60 lab=VBL}
+T {1/150 the density of M6: fold sits about 0.19 V above VBL, tracking its Vdsat} 1360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 50 0 0 {name=M10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 20 0 1 {name=l61 lab=casc_p}
 C {lab_pin.sym} 1280 50 0 0 {name=l62 lab=sink_gate_f}
 C {lab_pin.sym} 1320 80 0 1 {name=l63 lab=AVSS}
 C {lab_pin.sym} 1320 50 0 1 {name=l64 lab=AVSS}
-T {replica current 1 uA, a tenth of the sink mirror} 1360 40 0 0 0.2 0.2 {}
+T {about 0.15 uA from the sink mirror, triode at low casc_p is harmless} 1360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 -250 0 0 {name=R6 w=0.5u l=120u model=rhigh body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -280 0 1 {name=l65 lab=IB_VCAS}
 C {lab_pin.sym} 1500 -220 0 1 {name=l66 lab=cascn_f}
@@ -124,15 +141,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=C6 model=cap_cmim w=4.2u l=4.2u m=
 C {lab_pin.sym} 400 -280 0 1 {name=l73 lab=FB}
 C {lab_pin.sym} 400 -220 0 1 {name=l74 lab=IN}
 T {Cf 27 fF, bottom plate on IN; FB joins OUT a level up} 440 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -250 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 -280 0 1 {name=l75 lab=IN}
-C {lab_pin.sym} 600 -220 0 1 {name=l76 lab=AVSS}
-T {wire load estimate on IN} 640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 -250 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 -280 0 1 {name=l77 lab=OUT}
-C {lab_pin.sym} 750 -220 0 1 {name=l78 lab=AVSS}
-T {wire load estimate on OUT} 790 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 900 -280 0 1 {name=l79 lab=fold}
-C {lab_pin.sym} 900 -220 0 1 {name=l80 lab=AVSS}
-T {wire load estimate on the fold} 940 -260 0 0 0.2 0.2 {}

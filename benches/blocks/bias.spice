@@ -4,9 +4,10 @@ bias block bench
 vdd avdd 0 pwl(0 0 1u {vdd} 200u {vdd} 201u 0 210u 0 211u {vdd})
 iref 0 iref pwl(0 0 1u 10u)
 rref iref 0 10meg
-xb avdd 0 iref fold sink vcas tail hold repl disc por bias
+xb avdd 0 iref fold casc sink vcas tail hold repl disc por bias
+xlcasc casc casc avdd avdd sg13_lv_pmos w=16u l=2u ng=1
 vlfold lfold fold 0
-xlfold lfold lfold avdd avdd sg13_lv_pmos w=36u l=1u ng=6
+xlfold lfold lfold avdd avdd sg13_lv_pmos w=96u l=2u ng=6
 vldisc ldisc disc 0
 xldisc ldisc ldisc avdd avdd sg13_lv_pmos w=8u l=1u ng=2
 vltail ltail tail 0
@@ -25,8 +26,9 @@ cpor por 0 20f
 vddl avddl 0 pwl(0 0 1u {vdd})
 irefl 0 irefl pwl(0 0 100u 0 101u 10u)
 rrefl irefl 0 10meg
-xbl avddl 0 irefl foldl sinkl vcasl taill holdl repll discl porl bias
-xlfoldl foldl foldl avddl avddl sg13_lv_pmos w=36u l=1u ng=6
+xbl avddl 0 irefl foldl cascl sinkl vcasl taill holdl repll discl porl bias
+xlcascl cascl cascl avddl avddl sg13_lv_pmos w=16u l=2u ng=1
+xlfoldl foldl foldl avddl avddl sg13_lv_pmos w=96u l=2u ng=6
 xldiscl discl discl avddl avddl sg13_lv_pmos w=8u l=1u ng=2
 xltaill taill taill avddl avddl sg13_lv_pmos w=2u l=4u ng=1
 xlholdl holdl holdl avddl avddl sg13_lv_pmos w=2u l=4u ng=1
@@ -41,9 +43,10 @@ vrip1 avddr1 avddr0 pulse(0 20m 2u 1n 1n 249n 500n 76)
 vrip2 avddr avddr1 pulse(0 20m 60u 1n 1n 11.5n 25n 40)
 irefr 0 irefr pwl(0 0 1u 10u)
 rrefr irefr 0 10meg
-xbr avddr 0 irefr foldr sinkr vcasr tailr holdr replr discr porr bias
+xbr avddr 0 irefr foldr cascr sinkr vcasr tailr holdr replr discr porr bias
+xlcascr cascr cascr avddr avddr sg13_lv_pmos w=16u l=2u ng=1
 vrfold lfoldr foldr 0
-xlfoldr lfoldr lfoldr avddr avddr sg13_lv_pmos w=36u l=1u ng=6
+xlfoldr lfoldr lfoldr avddr avddr sg13_lv_pmos w=96u l=2u ng=6
 vrdisc ldiscr discr 0
 xldiscr ldiscr ldiscr avddr avddr sg13_lv_pmos w=8u l=1u ng=2
 vrtail ltailr tailr 0
@@ -62,7 +65,8 @@ cporr porr 0 20f
 vdds avdds 0 {vdd}
 irefs 0 irefs 10u
 rrefs irefs 0 10meg
-xbs avdds 0 irefs folds sinks vcass tails holds repls discs pors bias
+xbs avdds 0 irefs folds cascs sinks vcass tails holds repls discs pors bias
+xlcascs cascs cascs avdds avdds sg13_lv_pmos w=16u l=2u ng=1
 vsfold avdds folds pwl(0 0.4 40u 0.4 45u 0.6)
 vsdisc avdds discs pwl(0 0.4 40u 0.4 45u 0.6)
 vstail avdds tails pwl(0 0.4 40u 0.4 45u 0.6)

@@ -35,3 +35,18 @@ attempts so far, each run at tt with an AC source of 1 V on AVDD.
        tail's lower half is 1 um wide.
      - ``make sim BENCH=psrr CORNER=tt``
      - 25.5 dB (22.5 dB before the tail changes)
+   * - 4
+     - Re-bias of the folding branch for 1.08 V: folding source 416u/2u, its cascode gate from a
+       separate 10 uA diode branch (M11, R1) held to AVDD by 25 pF, cascode 400 um, folded
+       cascode's gate referred to VBL, and a plain 1u/24u Krummenacher tail. The large hold
+       capacitor is needed because the cascode's gate load made the 30 kOhm branch lag AVDD;
+       a 600 um cascode or a 30 uA branch gave 20 to 22 dB.
+     - ``signoff sim signoff/channel.toml psrr`` on the schematic with the drawn feedback
+       network, and on a copy of the configuration with the extracted preamplifier too
+     - schematic: 31.6 dB at tt, 26.1 dB at ss_hot, 30.4 dB at ff_hot, no operating point at
+       ss_cold; extracted preamplifier: 29.2, 24.5 and 28.5 dB, and 30.4 dB at ss_cold
+
+On the drawn preamplifier the capacitance of the folding source's gate to AVSS (2.3 fF after
+shielding, against 4.5 pF to AVDD) costs about 2 dB: each fF there is worth about 0.9 dB near
+30 dB. The next attempt is a larger C1 on that gate, and a folding cascode whose headroom at
+ss_hot allows a larger Vds, since ss_hot is the corner furthest from the row.

@@ -63,8 +63,9 @@ The tests and the whole sign-off, as CI runs them:
 
     make check
 
-Both commands install the Debian packages they need (make, tcl, tcllib, rsync) and check that
-ngspice, xschem, iverilog and `signoff` are on the path. The project needs `signoff`, the
+Both commands need `make` already installed (`apt-get install make` on a fresh machine); they
+install the other Debian packages they need (tcl, tcllib, rsync) and check that ngspice, xschem,
+iverilog, magic, klayout and `signoff` are on the path. The project needs `signoff`, the
 sign-off command of the design environment: `make check` runs `signoff run` on every
 configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which CI prints.
@@ -82,8 +83,10 @@ ss_hot and ff_hot.
 | `spice/channel.spice` | the channel above the leaves |
 | `spice/fixture.spice` | the bench strip and the bench references |
 | `benches/` | the ngspice decks, one a bench; `benches/blocks/` holds the block benches |
+| `layout/` | the Magic scripts of the drawn blocks (preamp, feedback, holder), the resistor-marker patch of their GDS and the layout picture command |
+| `design/` | the schematic-only configuration behind `make margins` and `make crossings` |
 | `rtl/` | the ToT counter and its d_cosim wrapper |
 | `scripts/` | the measurements written here (line fit, ENC shares, hit count), in Tcl |
 | `tests/` | the measurements' tests; `tests/cases/` holds their inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
+| `doc/` | the design review, the design notes, the crossing runs, the attempts on unmet rows and the layout pictures |
