@@ -14,7 +14,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-LAYOUTS := feedback holder preamp
+LAYOUTS := feedback preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: setup netlists rtl layout sim run test check margins crossings pictures clean

@@ -73,37 +73,24 @@ C {lab_pin.sym} 520 200 0 1 {name=l44 lab=AVDD}
 T {tail, ten units in series:
 1 nA} 610 -710 0 0 0.2 0.2 {}
 T {input pair} 980 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MP1_1 l=4u w=1.02u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -730 0 1 {name=l45 lab=middle1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MP1 l=8u w=1.02u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -730 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 980 -700 0 0 {name=l46 lab=VBL}
 C {lab_pin.sym} 1020 -670 0 1 {name=l47 lab=cascode}
 C {lab_pin.sym} 1020 -700 0 1 {name=l48 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MP1_2 l=4u w=1.02u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -630 0 1 {name=l400 lab=tail}
-C {lab_pin.sym} 980 -600 0 0 {name=l401 lab=VBL}
-C {lab_pin.sym} 1020 -570 0 1 {name=l402 lab=middle1}
-C {lab_pin.sym} 1020 -600 0 1 {name=l403 lab=tail}
 T {as MP2, 2% wider for the
 mirror's gate leakage, 10 pA
 at tt; a larger MP1 would
 load the tail and add input
-capacitance at 1 MHz; two
-4 um halves in series for
-the common centroid} 1110 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=MP2_1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -480 0 1 {name=l49 lab=middle2}
+capacitance at 1 MHz} 1110 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=MP2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -480 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 980 -450 0 0 {name=l50 lab=OUT}
 C {lab_pin.sym} 1020 -420 0 1 {name=l51 lab=HOLD}
 C {lab_pin.sym} 1020 -450 0 1 {name=l52 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -350 0 0 {name=MP2_2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -380 0 1 {name=l404 lab=tail}
-C {lab_pin.sym} 980 -350 0 0 {name=l405 lab=OUT}
-C {lab_pin.sym} 1020 -320 0 1 {name=l406 lab=middle2}
-C {lab_pin.sym} 1020 -350 0 1 {name=l407 lab=tail}
-T {8 um2 in two halves in
-series: 1.1 mV sigma with
-9.6 fF on OUT; OUT low lifts
-HOLD; wells on tail} 1110 -460 0 0 0.2 0.2 {}
+T {8 um2: 1.1 mV sigma with
+9.6 fF on OUT; OUT low
+lifts HOLD; wells on tail} 1110 -460 0 0 0.2 0.2 {}
 T {cascoded nMOS mirror} 1480 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -700 0 0 {name=MC1_1 l=10u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -730 0 1 {name=l53 lab=cascode}

@@ -29,13 +29,10 @@ bpreamp outdrive 0 v = max(0.02, min(1.0, v(vblsource) + (1 - v(held)) * v(feedb
 rpreamp outdrive out 10k
 cout out 0 100f
 
-* open-loop copy for gm, drive, offset and input capacitance, and for the tail current and the
-* switch's leakage
-vopensupply opensupply 0 {vdd}
-xopen opensupply 0 openout openvbl openhold openib openrepl 0 holder
-vopensense openib openbias 0
-iopen openbias 0 100n
-ropen openbias 0 10g
+* open-loop copy for gm, drive, offset and input capacitance
+xopen avdd 0 openout openvbl openhold openib openrepl 0 holder
+iopen openib 0 100n
+ropen openib 0 10g
 iopenrepl 0 openrepl 1.1u
 ropenrepl openrepl avdd 10g
 vopenvbl openvblsource 0 0.38
@@ -43,20 +40,12 @@ ropenvbl openvblsource openvbl 1k
 vopenout openout 0 dc 0.38 ac 1
 vopenhold openhold 0 0.25
 
-* with the pair switched hard, the mirror's gates are held by leakage alone, and at ss_cold
-* sweeps then fall back to a transient operating point at most points; 10 fA/V to ground on
-* every node keeps them converging
-.option rshunt=1e14
-
 .control
-* the tail is what the open copy draws beyond its diode's current, less the same with the
-* diode unbiased, which leaves the inverter's and the pull-up's leakage out
-dc iopen 100n 0 -50n
-let beyond = -i(vopensupply) - i(vopensense)
-let tail_na = 1e9 * (beyond[0] - beyond[2])
+op
+let tail_na = 1e9 * (@n.xholder.xmp1.nsg13_lv_pmos[ids] + @n.xholder.xmp2.nsg13_lv_pmos[ids])
 echo "tail_na = $&tail_na"
-let hold_now = v(hold)[0]
-set hold_level = "$&hold_now"
+let switch_leak_pa = 1e12 * abs(@n.xholder.xms.nsg13_lv_nmos[ids])
+echo "switch_leak_pa = $&switch_leak_pa"
 
 ac dec 50 1 1meg
 let loop = -v(hold) / v(sinkgate)
@@ -150,16 +139,5 @@ meas tran slew_start find v(hold) at = 8.01m
 meas tran slew_end find v(hold) at = 8.09m
 let slew_mv_us = (slew_end - slew_start) * 1000 / 80
 echo "slew_mv_us = $&slew_mv_us"
-
-* switch off, with HOLD at the loop's level: as the replica's current moves IB_REPL across HOLD,
-* only the switch's current changes; at 1.1 uA, IB_REPL is at the loop's level too, and the
-* sweep starts above that, since its first point lies off the others by the solver's tolerance
-alter vopenhold dc = $hold_level
-save i(vopenhold) v(openrepl)
-dc iopenrepl 1.2u 0.9u -0.01u
-let leak = i(vopenhold)
-meas dc leak_crossing find leak when v(openrepl) = $hold_level
-let switch_leak_pa = 1e12 * abs(leak[10] - leak_crossing)
-echo "switch_leak_pa = $&switch_leak_pa"
 .endc
 .end

@@ -83,7 +83,7 @@ ss_hot and ff_hot.
 | `spice/channel.spice` | the channel above the leaves |
 | `spice/fixture.spice` | the bench strip and the bench references |
 | `benches/` | the ngspice decks, one a bench; `benches/blocks/` holds the block benches |
-| `layout/` | the Magic scripts of the drawn blocks (preamp, feedback, holder), the resistor-marker patch of their GDS and the layout picture command |
+| `layout/` | the Magic scripts of the drawn blocks (preamp, feedback), the resistor-marker patch of their GDS and the layout picture command |
 | `design/` | the schematic-only configuration behind `make margins` and `make crossings` |
 | `rtl/` | the ToT counter and its d_cosim wrapper |
 | `scripts/` | the measurements written here (line fit, ENC shares, hit count), in Tcl |
