@@ -94,8 +94,8 @@ the last column come from the runs listed in the README's table of results.
        pulse that ends before IREF arrives leaves HOLD near 0 V, and a supply dip that leaves
        HOLD low does the same.
      - high
-     - The holder is never frozen. The power-on pulse is timed by a capacitor charged from
-       the bias network, so it lasts until IREF is present.
+     - The holder is never frozen. The preset's release node is discharged by a chain on the
+       replica's gate, which carries no current until IREF is present.
      - startup bench (late_ready_us)
    * - 13
      - At ss_cold no bench finds an operating point: the folding diode, 0.34 V of level shift
@@ -122,9 +122,10 @@ the last column come from the runs listed in the README's table of results.
      - Mismatch sample 15 at tt and every run at ss_cold reach no operating point by gmin or
        source stepping.
      - high
-     - Not fixed. The preset path of the holder was found to change the outcome, but no
-       change tried (capacitive release, pulse-coupled POR, a clamp on IREF, nodesets)
-       converged at every corner and crossing. Listed as pending.
+     - ngspice's first Newton solve from zero leaves NaN that every later stepping starts
+       from: the configurations set noopiter. The holder's preset switch was driven from the
+       bias network's power-on latch: the latch is removed and the preset released by a
+       capacitor from AVDD and a long discharge chain.
      - threshold bench, 30 samples; every bench at ss_cold
    * - 17
      - The ToT curve is S-shaped, 9.8% at ff_hot against the 10% row.
@@ -141,6 +142,5 @@ the last column come from the runs listed in the README's table of results.
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
 the runs named. Finding 3 needs the ss_cold runs, whose operating point does not converge yet,
 and finding 7 is not met (25.5 dB at tt); both stand in the pending list. The supply dip of
-case 12 was run on the bias network alone: dips to 0.3 V or below re-arm the power-on pulse,
-shallower dips do not, and the holder then recovers HOLD at its slew rate, since it is never
-frozen.
+case 12 was run on the bias network's power-on latch, which has since been removed (finding 16);
+the holder's present release path has not been run with a supply dip.

@@ -197,17 +197,35 @@ least margin first and last in the list.
 Operating point at ss_cold
 --------------------------
 
-After the re-bias the channel settles correctly at ss_cold in a 150 us transient, but its
-operating point still fails gmin and source stepping, and the transient fallback stops on the
-reference node (IREF). The failure is not a second DC solution that could be seen: the
-solution found at the other corners, and in transients at ss_cold, is the only one reached.
-It depends on the stepping path through the holder's preset: with the holder's POR input tied
-low, or the preset switch's gate grounded, the operating point converged at ss_cold, while a
-capacitor in place of the release pMOS converged at ss_cold but not at ss with 1.32 V and
--20 C. A POR coupled through a capacitor with a pull-down, nodesets on POR, the timer, the
-release node and HOLD, a Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD,
-and the solver options klu, gmin, pivtol and pivrel all failed at ss_cold. The row stays
-pending with this record.
+After the re-bias the channel settled correctly at ss_cold in a 150 us transient, but its
+operating point failed gmin and source stepping at ss_cold and in mismatch samples 5 and 11
+at tt, and the transient fallback stopped on the reference node (IREF). Two causes were
+found, by operating-point runs of the whole channel at the four corners, the five crossings
+and the 30 mismatch samples at tt.
+
+The first is ngspice's: its first Newton solve from zero drives the high-impedance nodes
+(IREF, fed by the bench current through 10 MOhm, and the nanoamp nodes of the holder) to
+hundreds of volts, where the kit's OSDI resistors warn of vmax and the node voltages turn
+into NaN. Dynamic gmin stepping, true gmin stepping and source stepping then start from that
+state and all fail. Whether the first solve diverges changes with any small edit (another
+reltol, a resistor model, a 1 GOhm anywhere), which made the failure look path-dependent.
+The channel's configurations now set ngspice's noopiter option, so that the operating point
+starts with gmin stepping.
+
+The second is the circuit's: the holder's preset switch was driven from the power-on latch
+of the bias network (timer, Schmitt trigger, inverter, release pMOS), a DC path from a
+bistable circuit into the baseline loop. With noopiter alone the operating point still failed
+at ss_cold, at ss with 1.32 V and -20 C, and in samples 15 and 18. The latch is gone: the
+release node is now coupled to AVDD by a 2 pF capacitor and discharged by the same chain of
+long nMOS segments on the replica's gate, which carries no current until IREF runs. The
+preset therefore starts with the supply and ends about 2 ms after IREF arrives, as before.
+With both changes every corner, crossing and sample converged by gmin stepping, except ff_hot,
+ff at 1.08 V and ff with wcs passives, which converged by source stepping.
+
+Tried before the causes were found, each without success at ss_cold: a POR coupled through a
+capacitor with a pull-down, nodesets on POR, the timer, the release node, IN, OUT and HOLD, a
+Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD, and the solver options
+klu, gmin, pivtol, pivrel, itl1, gminsteps and srcsteps.
 
 ToT bow
 -------

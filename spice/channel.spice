@@ -2,10 +2,10 @@
 * stability bench can break either loop; the channel below joins them
 
 .subckt channel_core AVDD AVSS IN VBL VTHR IREF HIT OUT_DRIVE OUT HOLD_DRIVE HOLD
-xbias AVDD AVSS IREF ib_fold ib_casc ib_sink ib_vcas ib_tail ib_hold ib_repl ib_disc por bias
+xbias AVDD AVSS IREF ib_fold ib_casc ib_sink ib_vcas ib_tail ib_hold ib_repl ib_disc bias
 xpreamp AVDD AVSS IN OUT_DRIVE OUT VBL ib_fold ib_casc ib_sink ib_vcas preamp
 xfeedback AVDD AVSS IN OUT VBL HOLD ib_tail feedback
-xholder AVDD AVSS OUT VBL HOLD_DRIVE ib_hold ib_repl por holder
+xholder AVDD AVSS OUT VBL HOLD_DRIVE ib_hold ib_repl holder
 xdisc AVDD AVSS OUT VTHR HIT ib_disc disc
 .ends channel_core
 

@@ -15,7 +15,6 @@ C {iopin.sym} -600 -920 0 0 {name=p8 lab=IB_TAIL}
 C {iopin.sym} -600 -880 0 0 {name=p9 lab=IB_HOLD}
 C {iopin.sym} -600 -840 0 0 {name=p10 lab=IB_REPL}
 C {iopin.sym} -600 -800 0 0 {name=p11 lab=IB_DISC}
-C {opin.sym} -600 -760 0 0 {name=p12 lab=POR}
 T {reference and nmos sinks, unit finger 0.5u/4u at 1 uA} 0 -1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rtap w=0.5e-6 l=12e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 1 {name=l1 lab=IREF}
@@ -232,125 +231,6 @@ C {lab_pin.sym} 8380 -600 0 0 {name=l146 lab=nanobias}
 C {lab_pin.sym} 8420 -570 0 1 {name=l147 lab=AVSS}
 C {lab_pin.sym} 8420 -600 0 1 {name=l148 lab=AVSS}
 T {1:1, 100 nA} 8380 -545 0 0 0.2 0.2 {}
-T {power-on pulse: 50 nA into 0.76 pF, held empty until the nanoamp chain runs} 8960 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8960 -1200 0 0 {name=Mcharge1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8980 -1230 0 1 {name=l149 lab=AVDD}
-C {lab_pin.sym} 8940 -1200 0 0 {name=l150 lab=pbias2}
-C {lab_pin.sym} 8980 -1170 0 1 {name=l151 lab=chargemid}
-C {lab_pin.sym} 8980 -1200 0 1 {name=l152 lab=AVDD}
-T {two units in series: 50 nA} 8940 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8960 -1000 0 0 {name=Mcharge2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8980 -1030 0 1 {name=l153 lab=chargemid}
-C {lab_pin.sym} 8940 -1000 0 0 {name=l154 lab=pbias2}
-C {lab_pin.sym} 8980 -970 0 1 {name=l155 lab=timer}
-C {lab_pin.sym} 8980 -1000 0 1 {name=l156 lab=AVDD}
-C {sg13g2_pr/cap_cmim.sym} 8960 -800 0 0 {name=Ctimer model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8960 -830 0 1 {name=l157 lab=timer}
-C {lab_pin.sym} 8960 -770 0 1 {name=l158 lab=AVSS}
-T {12 us to the schmitt threshold} 8940 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8960 -600 0 0 {name=Mreset l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8980 -630 0 1 {name=l159 lab=timer}
-C {lab_pin.sym} 8940 -600 0 0 {name=l160 lab=nobias}
-C {lab_pin.sym} 8980 -570 0 1 {name=l161 lab=AVSS}
-C {lab_pin.sym} 8980 -600 0 1 {name=l162 lab=AVSS}
-T {empties the timer while nobias is high} 8940 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -1200 0 0 {name=Mweak1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -1230 0 1 {name=l163 lab=AVDD}
-C {lab_pin.sym} 9500 -1200 0 0 {name=l164 lab=AVSS}
-C {lab_pin.sym} 9540 -1170 0 1 {name=l165 lab=weak1}
-C {lab_pin.sym} 9540 -1200 0 1 {name=l166 lab=AVDD}
-T {always-on pull-up, 60u long: about 0.1 uA} 9500 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -1000 0 0 {name=Mweak2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -1030 0 1 {name=l167 lab=weak1}
-C {lab_pin.sym} 9500 -1000 0 0 {name=l168 lab=AVSS}
-C {lab_pin.sym} 9540 -970 0 1 {name=l169 lab=weak2}
-C {lab_pin.sym} 9540 -1000 0 1 {name=l170 lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -800 0 0 {name=Mweak3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -830 0 1 {name=l171 lab=weak2}
-C {lab_pin.sym} 9500 -800 0 0 {name=l172 lab=AVSS}
-C {lab_pin.sym} 9540 -770 0 1 {name=l173 lab=weak3}
-C {lab_pin.sym} 9540 -800 0 1 {name=l174 lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -600 0 0 {name=Mweak4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -630 0 1 {name=l175 lab=weak3}
-C {lab_pin.sym} 9500 -600 0 0 {name=l176 lab=AVSS}
-C {lab_pin.sym} 9540 -570 0 1 {name=l177 lab=weak4}
-C {lab_pin.sym} 9540 -600 0 1 {name=l178 lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -400 0 0 {name=Mweak5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -430 0 1 {name=l179 lab=weak4}
-C {lab_pin.sym} 9500 -400 0 0 {name=l180 lab=AVSS}
-C {lab_pin.sym} 9540 -370 0 1 {name=l181 lab=weak5}
-C {lab_pin.sym} 9540 -400 0 1 {name=l182 lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9520 -200 0 0 {name=Mweak6 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9540 -230 0 1 {name=l183 lab=weak5}
-C {lab_pin.sym} 9500 -200 0 0 {name=l184 lab=AVSS}
-C {lab_pin.sym} 9540 -170 0 1 {name=l185 lab=nobias}
-C {lab_pin.sym} 9540 -200 0 1 {name=l186 lab=AVDD}
-C {sg13g2_pr/cap_cmim.sym} 10080 -1200 0 0 {name=Cnobias model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10080 -1230 0 1 {name=l187 lab=nobias}
-C {lab_pin.sym} 10080 -1170 0 1 {name=l188 lab=AVDD}
-T {kicks nobias high when AVDD returns} 10060 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10080 -1000 0 0 {name=Mnobias l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10100 -1030 0 1 {name=l189 lab=nobias}
-C {lab_pin.sym} 10060 -1000 0 0 {name=l190 lab=nanobias}
-C {lab_pin.sym} 10100 -970 0 1 {name=l191 lab=AVSS}
-C {lab_pin.sym} 10100 -1000 0 1 {name=l192 lab=AVSS}
-T {four nanoamp units: 400 nA beat the pull-up} 10060 -945 0 0 0.2 0.2 {}
-T {schmitt trigger and buffer} 10640 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10640 -1200 0 0 {name=Mschmittp1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10660 -1230 0 1 {name=l193 lab=AVDD}
-C {lab_pin.sym} 10620 -1200 0 0 {name=l194 lab=timer}
-C {lab_pin.sym} 10660 -1170 0 1 {name=l195 lab=schmittp}
-C {lab_pin.sym} 10660 -1200 0 1 {name=l196 lab=AVDD}
-T {long input devices: little crowbar current} 10620 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10640 -1000 0 0 {name=Mschmittp2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10660 -1030 0 1 {name=l197 lab=schmittp}
-C {lab_pin.sym} 10620 -1000 0 0 {name=l198 lab=timer}
-C {lab_pin.sym} 10660 -970 0 1 {name=l199 lab=schmitt}
-C {lab_pin.sym} 10660 -1000 0 1 {name=l200 lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10640 -800 0 0 {name=Mschmittn2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10660 -830 0 1 {name=l201 lab=schmitt}
-C {lab_pin.sym} 10620 -800 0 0 {name=l202 lab=timer}
-C {lab_pin.sym} 10660 -770 0 1 {name=l203 lab=schmittn}
-C {lab_pin.sym} 10660 -800 0 1 {name=l204 lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10640 -600 0 0 {name=Mschmittn1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10660 -630 0 1 {name=l205 lab=schmittn}
-C {lab_pin.sym} 10620 -600 0 0 {name=l206 lab=timer}
-C {lab_pin.sym} 10660 -570 0 1 {name=l207 lab=AVSS}
-C {lab_pin.sym} 10660 -600 0 1 {name=l208 lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11200 -1200 0 0 {name=Mschmittp3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11220 -1230 0 1 {name=l209 lab=schmittp}
-C {lab_pin.sym} 11180 -1200 0 0 {name=l210 lab=schmitt}
-C {lab_pin.sym} 11220 -1170 0 1 {name=l211 lab=AVSS}
-C {lab_pin.sym} 11220 -1200 0 1 {name=l212 lab=AVDD}
-T {weak: falls back below 0.45 V, re-arms on dips} 11180 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11200 -600 0 0 {name=Mschmittn3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11220 -630 0 1 {name=l213 lab=AVDD}
-C {lab_pin.sym} 11180 -600 0 0 {name=l214 lab=schmitt}
-C {lab_pin.sym} 11220 -570 0 1 {name=l215 lab=schmittn}
-C {lab_pin.sym} 11220 -600 0 1 {name=l216 lab=AVSS}
-T {0.5u long: a gentle flip for the solver} 11180 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11760 -1200 0 0 {name=Mbufferp1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11780 -1230 0 1 {name=l217 lab=AVDD}
-C {lab_pin.sym} 11740 -1200 0 0 {name=l218 lab=schmitt}
-C {lab_pin.sym} 11780 -1170 0 1 {name=l219 lab=porb}
-C {lab_pin.sym} 11780 -1200 0 1 {name=l220 lab=AVDD}
-T {buffer} 11740 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11760 -1000 0 0 {name=Mbuffern1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11780 -1030 0 1 {name=l221 lab=porb}
-C {lab_pin.sym} 11740 -1000 0 0 {name=l222 lab=schmitt}
-C {lab_pin.sym} 11780 -970 0 1 {name=l223 lab=AVSS}
-C {lab_pin.sym} 11780 -1000 0 1 {name=l224 lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 12320 -1200 0 0 {name=Mbufferp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 12340 -1230 0 1 {name=l225 lab=AVDD}
-C {lab_pin.sym} 12300 -1200 0 0 {name=l226 lab=porb}
-C {lab_pin.sym} 12340 -1170 0 1 {name=l227 lab=POR}
-C {lab_pin.sym} 12340 -1200 0 1 {name=l228 lab=AVDD}
-T {drives the holder switches} 12300 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12320 -1000 0 0 {name=Mbuffern2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12340 -1030 0 1 {name=l229 lab=POR}
-C {lab_pin.sym} 12300 -1000 0 0 {name=l230 lab=porb}
-C {lab_pin.sym} 12340 -970 0 1 {name=l231 lab=AVSS}
-C {lab_pin.sym} 12340 -1000 0 1 {name=l232 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=Mcasc l=4u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l200 lab=IB_CASC}
 C {lab_pin.sym} 1080 -200 0 0 {name=l201 lab=nbias}

@@ -11,7 +11,6 @@ C {ipin.sym} -600 -610 0 0 {name=p4 lab=VBL}
 C {opin.sym} -600 -580 0 0 {name=p5 lab=HOLD}
 C {iopin.sym} -600 -550 0 0 {name=p6 lab=IB_HOLD}
 C {iopin.sym} -600 -520 0 0 {name=p7 lab=IB_REPL}
-C {ipin.sym} -600 -490 0 0 {name=p8 lab=POR}
 T {tail bias} -20 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MD l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=AVDD}
@@ -435,29 +434,13 @@ little leakage at ff_hot;
 no leak while the replica
 sits at HOLD} 3910 -160 0 0 0.2 0.2 {}
 T {release} 4580 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -700 0 0 {name=MI1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -730 0 1 {name=l305 lab=AVDD}
-C {lab_pin.sym} 4580 -700 0 0 {name=l306 lab=POR}
-C {lab_pin.sym} 4620 -670 0 1 {name=l307 lab=inverse}
-C {lab_pin.sym} 4620 -700 0 1 {name=l308 lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -550 0 0 {name=MI2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 -580 0 1 {name=l309 lab=inverse}
-C {lab_pin.sym} 4580 -550 0 0 {name=l310 lab=POR}
-C {lab_pin.sym} 4620 -520 0 1 {name=l311 lab=AVSS}
-C {lab_pin.sym} 4620 -550 0 1 {name=l312 lab=AVSS}
-T {inverter, long: little
-current while POR moves} 4710 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -350 0 0 {name=MU l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -380 0 1 {name=l313 lab=AVDD}
-C {lab_pin.sym} 4580 -350 0 0 {name=l314 lab=inverse}
-C {lab_pin.sym} 4620 -320 0 1 {name=l315 lab=release}
-C {lab_pin.sym} 4620 -350 0 1 {name=l316 lab=AVDD}
-T {charges CD to AVDD
-while POR is high} 4710 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 -150 0 0 {name=CD model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 4800 -180 0 1 {name=l317 lab=release}
-C {lab_pin.sym} 4800 -120 0 1 {name=l318 lab=AVSS}
-T {2 pF} 4850 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 -650 0 0 {name=CU model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 -680 0 1 {name=l305 lab=AVDD}
+C {lab_pin.sym} 4600 -620 0 1 {name=l306 lab=release}
+T {2 pF from AVDD: release rises
+with the supply, so the preset
+needs no power-on latch and no
+DC path runs into the holder} 4710 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MK1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -30 0 1 {name=l319 lab=release}
 C {lab_pin.sym} 4580 0 0 0 {name=l320 lab=IB_REPL}
@@ -560,6 +543,6 @@ C {lab_pin.sym} 4620 1930 0 1 {name=l397 lab=AVSS}
 C {lab_pin.sym} 4620 1900 0 1 {name=l398 lab=AVSS}
 T {discharge, twenty 0.15u/10u
 segments on the replica's gate:
-about 0.8 nA, so MS opens
-1.2 to 2.2 ms after POR falls,
-after the mirror has settled} 4710 -10 0 0 0.2 0.2 {}
+a few pA, carried only once
+IREF runs: MS opens about
+2 ms after that} 4710 -10 0 0 0.2 0.2 {}

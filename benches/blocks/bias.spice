@@ -1,10 +1,10 @@
 bias block bench
 
-* main: avdd ramp with the reference, loads as in the blocks, then a supply dip
-vdd avdd 0 pwl(0 0 1u {vdd} 200u {vdd} 201u 0 210u 0 211u {vdd})
+* main: avdd ramp with the reference, loads as in the blocks
+vdd avdd 0 pwl(0 0 1u {vdd})
 iref 0 iref pwl(0 0 1u 10u)
 rref iref 0 10meg
-xb avdd 0 iref fold casc sink vcas tail hold repl disc por bias
+xb avdd 0 iref fold casc sink vcas tail hold repl disc bias
 xlcasc casc casc avdd avdd sg13_lv_pmos w=16u l=2u ng=1
 vlfold lfold fold 0
 xlfold lfold lfold avdd avdd sg13_lv_pmos w=96u l=2u ng=6
@@ -20,30 +20,14 @@ vlvcas vcas lvcas 0
 xlvcas lvcas lvcas 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vlrepl repl lrepl 0
 xlrepl lrepl lrepl 0 0 sg13_lv_nmos w=10u l=4u ng=20
-cpor por 0 20f
 
-* late reference, 100 us after avdd
-vddl avddl 0 pwl(0 0 1u {vdd})
-irefl 0 irefl pwl(0 0 100u 0 101u 10u)
-rrefl irefl 0 10meg
-xbl avddl 0 irefl foldl cascl sinkl vcasl taill holdl repll discl porl bias
-xlcascl cascl cascl avddl avddl sg13_lv_pmos w=16u l=2u ng=1
-xlfoldl foldl foldl avddl avddl sg13_lv_pmos w=96u l=2u ng=6
-xldiscl discl discl avddl avddl sg13_lv_pmos w=8u l=1u ng=2
-xltaill taill taill avddl avddl sg13_lv_pmos w=2u l=4u ng=1
-xlholdl holdl holdl avddl avddl sg13_lv_pmos w=2u l=4u ng=1
-xlsinkl sinkl sinkl 0 0 sg13_lv_nmos w=4u l=2u ng=2
-xlvcasl vcasl vcasl 0 0 sg13_lv_nmos w=1u l=2u ng=1
-xlrepll repll repll 0 0 sg13_lv_nmos w=10u l=4u ng=20
-cporl porl 0 20f
-
-* ripple on avdd: 20 mV steps 250 ns apart while the pulse ends, then 40 MHz for 1 us
+* ripple on avdd: 20 mV steps 250 ns apart while the bias settles, then 40 MHz for 1 us
 vddr avddr0 0 pwl(0 0 1u {vdd})
 vrip1 avddr1 avddr0 pulse(0 20m 2u 1n 1n 249n 500n 76)
 vrip2 avddr avddr1 pulse(0 20m 60u 1n 1n 11.5n 25n 40)
 irefr 0 irefr pwl(0 0 1u 10u)
 rrefr irefr 0 10meg
-xbr avddr 0 irefr foldr cascr sinkr vcasr tailr holdr replr discr porr bias
+xbr avddr 0 irefr foldr cascr sinkr vcasr tailr holdr replr discr bias
 xlcascr cascr cascr avddr avddr sg13_lv_pmos w=16u l=2u ng=1
 vrfold lfoldr foldr 0
 xlfoldr lfoldr lfoldr avddr avddr sg13_lv_pmos w=96u l=2u ng=6
@@ -59,13 +43,12 @@ vrvcas vcasr lvcasr 0
 xlvcasr lvcasr lvcasr 0 0 sg13_lv_nmos w=1u l=2u ng=1
 vrrepl replr lreplr 0
 xlreplr lreplr lreplr 0 0 sg13_lv_nmos w=10u l=4u ng=20
-cporr porr 0 20f
 
 * output nodes held by sources, each moved by 0.2 V at 40 us
 vdds avdds 0 {vdd}
 irefs 0 irefs 10u
 rrefs irefs 0 10meg
-xbs avdds 0 irefs folds cascs sinks vcass tails holds repls discs pors bias
+xbs avdds 0 irefs folds cascs sinks vcass tails holds repls discs bias
 xlcascs cascs cascs avdds avdds sg13_lv_pmos w=16u l=2u ng=1
 vsfold avdds folds pwl(0 0.4 40u 0.4 45u 0.6)
 vsdisc avdds discs pwl(0 0.4 40u 0.4 45u 0.6)
@@ -74,16 +57,14 @@ vshold avdds holds pwl(0 0.4 40u 0.4 45u 0.6)
 vssink sinks 0 pwl(0 0.25 40u 0.25 45u 0.45)
 vsvcas vcass 0 pwl(0 0.25 40u 0.25 45u 0.45)
 vsrepl repls 0 pwl(0 0.15 40u 0.15 45u 0.35)
-cpors pors 0 20f
 
 .control
-save v(avdd) v(por) v(porl) v(porr) v(avddr) v(avddr1) i(vdd)
+save v(avdd) v(avddr) v(avddr1) i(vdd)
 save i(vlfold) i(vlsink) i(vldisc) i(vlvcas) i(vltail) i(vlhold) i(vlrepl)
 save i(vrfold) i(vrsink) i(vrdisc) i(vrvcas) i(vrtail) i(vrhold) i(vrrepl)
 save i(vsfold) i(vssink) i(vsdisc) i(vsvcas) i(vstail) i(vshold) i(vsrepl)
-tran 50n 240u
+tran 50n 190u
 meas tran vdd find v(avdd) at=100u
-let vh = 0.5*vdd
 meas tran t95 when v(avdd)=0.95*vdd rise=1
 
 * final currents, 150 to 190 us
@@ -133,22 +114,7 @@ foreach k 0 2 3 4 5 6 7
 end
 let settle_us = (settle-t95)*1e6
 
-* power-on pulse
-meas tran tpor when v(por)=vh fall=1
-let por_us = (tpor-t95)*1e6
-meas tran tlate when v(porl)=vh fall=1
-let por_late_us = (tlate-100u)*1e6
-meas tran vlate find v(porl) at=99u
-let por_late_held = vlate/vdd
-meas tran tripple when v(porr)=vh fall=1
-let por_ripple_us = (tripple-t95)*1e6
-let hi = v(porr) gt vh
-let nr = length(hi)
-let step = hi[1,nr-1] - hi[0,nr-2]
-let por_ripple_edges = mean(abs(step))*(nr-1)
-meas tran trearm when v(por)=vh fall=1 from=212u
-let por_rearm_us = (trearm-211u)*1e6
-print settle_us por_us por_late_us por_late_held por_ripple_us por_ripple_edges por_rearm_us
+print settle_us
 
 * output current change for 0.2 V at the output node
 meas tran b0 avg i(vsfold) from=35u to=40u

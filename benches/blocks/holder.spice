@@ -1,16 +1,15 @@
 holder bench
-vdd avdd 0 {vdd}
+* the supply ramps in the transient only; release rises with it
+vdd avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
 * channel loop
-xholder avdd 0 out vbl hold ibhold ibrepl por holder
+xholder avdd 0 out vbl hold ibhold ibrepl holder
 ihold ibhold 0 100n
 rhold ibhold 0 10g
 irepl 0 ibrepl 1.1u
 rrepl ibrepl avdd 10g
 vvbl vblsource 0 0.38
 rvbl vblsource vbl 1k
-vpor porsource 0 dc 0 pulse(0 {vdd} 0 5n 5n 5u 1)
-rpor porsource por 1k
 .ic v(hold)=0
 
 * sink at IN, loop broken here for ac; its drain is the preamplifier input, 0.276 V at tt,
@@ -30,7 +29,7 @@ rpreamp outdrive out 10k
 cout out 0 100f
 
 * open-loop copy for gm, drive, offset and input capacitance
-xopen avdd 0 openout openvbl openhold openib openrepl 0 holder
+xopen avdd 0 openout openvbl openhold openib openrepl holder
 iopen openib 0 100n
 ropen openib 0 10g
 iopenrepl 0 openrepl 1.1u
@@ -109,10 +108,6 @@ let preset_reached = preset_v - 1m
 meas tran preset_s when v(hold) = preset_reached rise = 1
 let preset_us = 1e6 * preset_s
 echo "preset_us = $&preset_us"
-meas tran before_fall find v(hold) at = 4.99u
-meas tran after_fall find v(hold) at = 5.5u
-let por_step_mv = 1000 * (after_fall - before_fall)
-echo "por_step_mv = $&por_step_mv"
 meas tran out_ready find v(out) at = 55u
 meas tran vbl_ready find v(vbl) at = 55u
 let ready_error_mv = 1000 * (out_ready - vbl_ready)

@@ -22,9 +22,9 @@ turns the ToT into a code and runs beside the transistors through ngspice's d_co
              | +----------+ |
              |      ^ HOLD  |
              | +----------+ |
-             | |  holder  |-+   starved OTA, OUT against VBL, cap_cmim on HOLD
+             | |  holder  |-+   starved OTA, OUT against VBL, cap_cmim on HOLD, preset at power-up
              | +----------+
-   IREF -->  bias (mirrors, power-on pulse POR for the HOLD preset)
+   IREF -->  bias (mirrors)
 ```
 
 ## Results
