@@ -7,14 +7,14 @@ BENCHES := noise tot_sweep psrr ripple threshold power stability startup channel
 CORNERS := tt ss_cold ss_hot ff_hot
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCKS := $(CELLS:%=block_%)
+BLOCKS := block_bias block_disc
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-LAYOUTS := feedback preamp
+LAYOUTS := feedback holder preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: setup netlists rtl layout sim run test check margins crossings pictures clean
@@ -59,18 +59,18 @@ sim: netlists rtl
 DESIGN := design/channel.toml
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := margins block_bias block_holder block_disc
+comma := ,
+space := $(empty) $(empty)
 
 margins: netlists
 	@mkdir -p build/design
-	for corner in $(filter-out $(CROSSINGS),$(CORNERS)) ; do \
-	  signoff sim $(DESIGN) margins --schematic --corner $$corner | tee build/design/margins.$$corner.log ; \
-	done
+	signoff sim $(DESIGN) margins --schematic --corner $(subst $(space),$(comma),$(CORNERS)) | tee build/design/margins.log
 
 crossings: netlists
 	@mkdir -p build/design
-	for corner in $(CROSSINGS) ; do for bench in $(CROSSING_BENCHES) ; do \
-	  signoff sim $(DESIGN) $$bench --schematic --corner $$corner | tee build/design/$$bench.$$corner.log ; \
-	done ; done
+	for bench in $(CROSSING_BENCHES) ; do \
+	  signoff sim $(DESIGN) $$bench --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) | tee build/design/$$bench.log ; \
+	done
 
 pictures: layout
 	for cell in $(LAYOUTS) ; do $$PYTHON_EXE layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1 ; done

@@ -138,6 +138,14 @@ the last column come from the runs listed in the README's table of results.
      - pending
      - Fourth attempt recorded with the re-bias; the row stays pending.
      - psrr bench, row psrr
+   * - 19
+     - After the re-bias OUT carries the 20 mV clock-edged supply steps at about 35 mV, and the
+       5 fC hit of the ripple bench fires twice.
+     - high
+     - Not fixed: the steps enter through the drain capacitance of the folding cascode. A
+       filter at the discriminator's input removed the false hits but cut the 2 fC signal to a
+       third, so it was not kept. Pending with the supply rejection.
+     - ripple bench, row false_hits
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
 the runs named. Finding 3 needs the ss_cold runs, whose operating point does not converge yet,

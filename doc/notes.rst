@@ -227,6 +227,26 @@ capacitor with a pull-down, nodesets on POR, the timer, the release node, IN, OU
 Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD, and the solver options
 klu, gmin, pivtol, pivrel, itl1, gminsteps and srcsteps.
 
+False hits after the re-bias
+----------------------------
+
+After the re-bias the ripple bench counts one or two false hits: the 5 fC hit fires HIT a
+second time on its trailing edge. OUT carries the 20 mV supply steps at about 35 mV peak, far
+more than the discriminator's 8 mV of hysteresis. An AC run of the schematic at tt gives a
+gain from AVDD to OUT of 0.026 at 1 MHz, 0.98 at 10 MHz and 2.7 at 50 MHz. With the folding
+source (M3, M4, their bias and capacitors) on a quiet supply the gain at 50 MHz falls to 0.04,
+so the steps enter there: the folding cascode's drain capacitance (its gate and well follow
+AVDD) puts about 6 fC per step into the folding node, and the folded cascode passes it to OUT,
+which has only a few hundred femtofarads. Narrowing the cascode (400u to 200u or 100u, or
+100u/0.13u) cut the 50 MHz gain two to three times while the 1 MHz supply rejection fell below
+30 dB; 0.5 to 2 pF at OUT cut it five to thirteen times but slows the preamplifier against the
+54 ns small-signal decay of the Krummenacher pair, and cost 1 to 3 dB at 1 MHz. A 330 kOhm,
+0.15 pF filter at the discriminator's input removed the false hits at the four corners, but
+the 2 fC signal then reached the pair at a third of its height (the 2 fC setting with ripple
+moved from 0.31 V to 0.36 V) and the delay at 10 mV overdrive rose from 6 ns to 126 ns, so it
+was not kept. The row stays pending; the fix belongs with the supply rejection of the folding
+source.
+
 ToT bow
 -------
 

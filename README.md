@@ -72,8 +72,9 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 
 While designing, `make sim BENCH=name CORNER=tt` runs one bench at one corner. The benches are
 noise, tot_sweep, psrr, ripple, threshold, power, stability, startup and channel, and the block
-benches block_bias, block_holder and block_disc; the corners are tt, ss_cold,
-ss_hot and ff_hot.
+benches block_bias and block_disc; the corners are tt, ss_cold, ss_hot and ff_hot. The holder's
+block bench reads its devices by name, so it runs on the schematic in `design/channel.toml`
+(`make crossings`); `make margins` prints the saturation margins at the four corners.
 
 ## Layout of the project
 
@@ -83,7 +84,7 @@ ss_hot and ff_hot.
 | `spice/channel.spice` | the channel above the leaves |
 | `spice/fixture.spice` | the bench strip and the bench references |
 | `benches/` | the ngspice decks, one a bench; `benches/blocks/` holds the block benches |
-| `layout/` | the Magic scripts of the drawn blocks (preamp, feedback), the resistor-marker patch of their GDS and the layout picture command |
+| `layout/` | the Magic scripts of the drawn blocks (preamp, feedback, holder), the resistor-marker patch of their GDS and the layout picture command |
 | `design/` | the schematic-only configuration behind `make margins` and `make crossings` |
 | `rtl/` | the ToT counter and its d_cosim wrapper |
 | `scripts/` | the measurements written here (line fit, ENC shares, hit count), in Tcl |
