@@ -286,3 +286,13 @@ Layout traps
   104 fF. The preamplifier's phase margin did not move (82.7 degrees at tt).
 - Two ``signoff sim`` runs of the same bench share and empty one folder; run them one at a
   time.
+- Generated devices of two widths (0.51 and 0.50 um, the holder's input halves) cannot share a
+  diffusion contact; they stand 0.6 um apart and their sources are joined in metal.
+- The kit's 0.2 um via pads on narrow devices are below the least metal area; narrow rows are
+  generated with ``viasrc 0 viadrn 0``, the pads grown in metal1, and vias drawn only where used.
+- ``polycov 80`` shortens only the poly contact; narrow devices also need ``viagate 80`` to keep
+  the gate metal 0.18 um from the pads.
+- KLayout's LU.b (n+ diffusion within 20 um of a substrate tie) fails a 46 um tall nMOS array,
+  and Magic does not check it; the holder's mirror has a substrate tie across its middle.
+- An n-well on another net needs 1.8 um of space (NW.b1), and a pMOS gate 0.33 um to an n-well
+  tap.
