@@ -247,6 +247,23 @@ moved from 0.31 V to 0.36 V) and the delay at 10 mV overdrive rose from 6 ns to 
 was not kept. The row stays pending; the fix belongs with the supply rejection of the folding
 source.
 
+Input cascode gate at the crossings
+-----------------------------------
+
+The input cascode's gate was a bias current across 261 squares of rppd, so it moved with the
+resistor corner (0.58 V with bcs, 0.73 V with wcs, slow devices) while the cascode's V_GS moved
+with the device corner. At ss with bcs resistors the input device kept 40 mV above saturation,
+at ff with wcs resistors the cascode kept 26 mV. The lower 184 squares are now a diode-connected
+nMOS (2u/4u), so the gate follows the nMOS threshold and the resistors carry only 0.19 V.
+Operating points of the schematic at the four corners and five crossings give at least 115 mV
+for the input device and 111 mV for its cascode.
+
+The reference resistors Rtap and Rref sit over an n-well tied to ncasc. On the substrate, their
+OSDI models turned the reference node to NaN during gmin stepping in one of these trial
+circuits (ff, -20 C, 1.32 V); with the well and noopiter, all 39 operating points converged
+(four corners, five crossings, 30 mismatch samples at tt), three of them by source stepping.
+Without noopiter ss_cold and ss at 1.32 V still failed.
+
 ToT bow
 -------
 

@@ -7,10 +7,11 @@ set source_diode {16 2 6}
 set cascode_diode {16 2 1}
 set folded_cascode {5 0.3 8}
 set sink {5 10 2}
+set tracking_diode {2 4 1}
 set replica {15 0.3 10}
 set bleed {0.15 10 1}
 
-# resistors: 120 um rhigh drawn as two 60 um strips, R5 as four strips of 61.25 um
+# resistors: 120 um rhigh drawn as two 60 um strips
 set res_w 0.5
 set rhigh_strip_l 60
 set ref_strip_l 61.25
@@ -472,10 +473,7 @@ set top_vcas [pad_y $yc_vcas $vcas_res_l 1]
 place $rhigh_strip 75.0 $yc_rhigh R6A
 place $rhigh_strip 77.6 $yc_rhigh R6B
 place $vcas_res 80.2 $yc_vcas R4
-place $ref_strip 82.8 $yc_ref R5A
-place $ref_strip 85.4 $yc_ref R5B
-place $ref_strip 88.0 $yc_ref R5C
-place $ref_strip 90.6 $yc_ref R5D
+place $ref_strip 82.8 $yc_ref R5
 place $rhigh_strip 93.2 $yc_rhigh R7A
 place $rhigh_strip 95.8 $yc_rhigh R7B
 place $rhigh_strip 98.4 $yc_rhigh R3A
@@ -483,9 +481,6 @@ place $rhigh_strip 101.0 $yc_rhigh R3B
 join_pads 75.0 77.6 $top_rhigh
 join_pads 93.2 95.8 $top_rhigh
 join_pads 98.4 101.0 $top_rhigh
-join_pads 82.8 85.4 $top_ref
-join_pads 88.0 90.6 $top_ref
-join_pads 85.4 88.0 $y_bank
 join_pads 80.2 82.8 $y_bank
 
 # bank ends to the lanes on metal4
@@ -505,9 +500,13 @@ rect via3 77.4 [expr {$top_vcas - 0.2}] 77.8 [expr {$top_vcas + 0.2}]
 pad_via 80.2 $top_vcas 3
 rect metal3 77.3 [expr {$top_vcas - 0.3}] 80.5 [expr {$top_vcas + 0.3}]
 
-# R5's foot on AVSS
-rect metal1 90.4 9.0 90.8 21.0
-rect metal2 90.4 20.8 90.8 21.2
+# tracking: M12 beside R5's head, its source and ring on the AVSS bus
+mos M12 nmos $tracking_diode 88.0 79.0
+set drain [column M12 0]
+join_pads 82.8 $drain $top_ref
+rect metal2 [expr {$drain - 0.1}] 79.8 [expr {$drain + 0.39}] $top_ref
+rect metal1 90.04 78.07 90.78 79.93
+rect metal1 90.4 9.0 90.8 77.5
 
 # C3, C5 and C4 right of the bank, above the lanes
 place $cap_sink 121.6 44.6 C3

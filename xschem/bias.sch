@@ -16,14 +16,16 @@ C {iopin.sym} -600 -880 0 0 {name=p9 lab=IB_HOLD}
 C {iopin.sym} -600 -840 0 0 {name=p10 lab=IB_REPL}
 C {iopin.sym} -600 -800 0 0 {name=p11 lab=IB_DISC}
 T {reference and nmos sinks, unit finger 0.5u/4u at 1 uA} 0 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rtap w=0.5e-6 l=12e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=Rtap w=0.5e-6 l=12e-6 model=rppd body=ncasc spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1230 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 0 -1170 0 1 {name=l2 lab=ncasc}
 T {gate of the narrow cascodes, 60 mV up} -20 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -1000 0 0 {name=Rref w=0.5e-6 l=34e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -1000 0 0 {name=Rref w=0.5e-6 l=34e-6 model=rppd body=ncasc spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1030 0 1 {name=l3 lab=ncasc}
 C {lab_pin.sym} 0 -970 0 1 {name=l4 lab=nbias}
-T {17 k: bottom vds near 0.28 V} -20 -945 0 0 0.2 0.2 {}
+T {17 k: bottom vds near 0.28 V; both over an n-well on ncasc,
+which keeps the resistor models near their body while ngspice
+steps gmin (on the substrate they turned the reference to NaN)} -20 -945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=Mrefcasc l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=l5 lab=nbias}
 C {lab_pin.sym} -20 -800 0 0 {name=l6 lab=ncasc}

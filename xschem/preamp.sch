@@ -105,10 +105,19 @@ C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R4 w=0.5u l=16u model=rppd body=AVSS 
 C {lab_pin.sym} 1100 -280 0 1 {name=l53 lab=IB_VCAS}
 C {lab_pin.sym} 1100 -220 0 1 {name=l54 lab=ref}
 T {input cascode gate 40 mV above ref} 1140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -50 0 0 {name=R5 w=0.5u l=245u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -50 0 0 {name=R5 w=0.5u l=61.25u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -80 0 1 {name=l55 lab=ref}
-C {lab_pin.sym} 1100 -20 0 1 {name=l56 lab=AVSS}
-T {127 k, ref about 0.52 V from 4 uA} 1140 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -20 0 1 {name=l56 lab=tracking}
+T {32 k over the diode: ref about 0.6 V at tt} 1140 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M12 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l500 lab=tracking}
+C {lab_pin.sym} 1080 100 0 0 {name=l501 lab=tracking}
+C {lab_pin.sym} 1120 130 0 1 {name=l502 lab=AVSS}
+C {lab_pin.sym} 1120 100 0 1 {name=l503 lab=AVSS}
+T {diode: the cascode gate follows the nMOS
+threshold, so the input device's drain holds
+its place over process; the resistors carry
+only 0.19 V, so their corner moves it little} 1160 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=M9 l=0.3u w=150u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l57 lab=VBL}
 C {lab_pin.sym} 1280 -150 0 0 {name=l58 lab=casc_p}
