@@ -7,11 +7,12 @@ xchannel avdd 0 in vbl vthr iref hit channel
 xstrip in 0 strip
 xreferences vbl vthr iref 0 references baseline={baseline_nominal} threshold={threshold_nominal}
 
-* a second channel whose threshold sits 1 mV below its baseline, so that the discriminator
-* rests next to its trip point, where its pair and tail must be saturated
+* a second channel whose threshold sits 10 mV above its baseline, so that the discriminator
+* rests fired, past its hysteresis but near balance, where its pair and tail must be saturated;
+* resting unfired, the hysteresis current holds the reference device in triode by design
 xnear avdd 0 innear vblnear vthrnear irefnear hitnear channel
 xstripnear innear 0 strip
-xreferencesnear vblnear vthrnear irefnear 0 references baseline={baseline_nominal} threshold={baseline_nominal - 0.001}
+xreferencesnear vblnear vthrnear irefnear 0 references baseline={baseline_nominal} threshold={baseline_nominal + 0.01}
 
 .control
 save v(xchannel.out) v(vbl) v(hitnear)

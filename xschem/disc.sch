@@ -43,7 +43,7 @@ C {lab_pin.sym} 1620 230 0 1 {name=l19 lab=AVSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l20 lab=AVSS}
 T {small for speed; W set so it} 1560 260 0 0 0.2 0.2 {}
 T {trips at drain_ref = drain_in} 1560 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M6 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=M6 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 1 {name=l21 lab=AVDD}
 C {lab_pin.sym} 1580 -400 0 0 {name=l22 lab=IB_DISC}
 C {lab_pin.sym} 1620 -370 0 1 {name=l23 lab=second}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 2380 200 0 0 {name=l38 lab=idle}
 C {lab_pin.sym} 2420 230 0 1 {name=l39 lab=AVSS}
 C {lab_pin.sym} 2420 200 0 1 {name=l40 lab=AVSS}
 T {drives HIT and M13} 2360 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11 l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11 l=2u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l41 lab=AVDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l42 lab=IB_DISC}
 C {lab_pin.sym} 820 -370 0 1 {name=l43 lab=steer}
@@ -94,17 +94,26 @@ C {lab_pin.sym} 1220 -70 0 1 {name=l51 lab=drain_ref}
 C {lab_pin.sym} 1220 -100 0 1 {name=l52 lab=AVDD}
 T {steers into drain_ref} 1160 -40 0 0 0.2 0.2 {}
 T {while HIT is low} 1160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M14 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M14 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l53 lab=AVDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l54 lab=IB_DISC}
 C {lab_pin.sym} 20 -370 0 1 {name=l55 lab=IB_DISC}
 C {lab_pin.sym} 20 -400 0 1 {name=l56 lab=AVDD}
 T {IB_DISC diode, 10 uA,} -40 -340 0 0 0.2 0.2 {}
 T {fingers as the tail} -40 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M15 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M15 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l57 lab=AVDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l58 lab=IB_DISC}
 C {lab_pin.sym} 420 -370 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 420 -400 0 1 {name=l60 lab=AVDD}
-T {tail 10 uA, 1:1; wide, 0.13 V} 360 -340 0 0 0.2 0.2 {}
+T {tail 10 uA, 1:1; wide, 76 mV} 360 -340 0 0 0.2 0.2 {}
 T {above saturation at ss_cold} 360 -320 0 0 0.2 0.2 {}
+T {output load} -250 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -250 -500 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} -250 -530 0 1 {name=l200 lab=OUT}
+C {lab_pin.sym} -250 -470 0 1 {name=l201 lab=AVSS}
+T {0.5 pF on OUT: the folding cascode's drain
+capacitance puts about 6 fC of each clock-edged
+supply step onto OUT, which alone rings 35 mV;
+with this load it moves about 4 mV, inside half
+the 8 mV hysteresis} -120 -540 0 0 0.2 0.2 {}
