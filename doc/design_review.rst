@@ -142,9 +142,9 @@ the last column come from the runs listed in the README's table of results.
      - After the re-bias OUT carries the 20 mV clock-edged supply steps at about 35 mV, and the
        5 fC hit of the ripple bench fires twice.
      - high
-     - The steps enter through the drain capacitance of the folding cascode. 0.5 pF on OUT
-       brings them to about 4 mV, inside half the hysteresis; it costs 1 to 2 dB of supply
-       rejection and a quarter of the small-signal step, and lowers the ENC estimate.
+     - The steps enter through the drain capacitance of the folding cascode. 0.2 pF on OUT
+       damps them below the hysteresis; it costs supply rejection and part of the small-signal
+       step, and lowers the ENC estimate. 0.5 pF took the phase margin below 60 degrees.
      - ripple bench, row false_hits
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in

@@ -244,14 +244,14 @@ which has only a few hundred femtofarads. Narrowing the cascode (400u to 200u or
 0.15 pF filter at the discriminator's input removed the false hits at the four corners, but
 the 2 fC signal then reached the pair at a third of its height (the 2 fC setting with ripple
 moved from 0.31 V to 0.36 V) and the delay at 10 mV overdrive rose from 6 ns to 126 ns, so it
-was not kept. The discriminator now carries 0.5 pF from OUT to AVSS. On the extracted core the ripple bench
-then counts no false hit at tt, ss_hot and ff_hot, and the discriminator's tail was widened
-to keep 76 mV above saturation at ss_cold with the pair near balance. The load slows the
-preamplifier against the pair's small-signal decay: the 1 fC step at OUT fell from 26.3 to
-18.4 mV at tt, the 2 fC setting of VTHR moved from 0.334 V to 0.347 V (the nominal setting is
-now 0.346 V), the ENC estimate fell from 1014 to 653 e-, since the noise bandwidth fell more
-than the gain, and the supply rejection at 1 MHz lost 1.7 dB at tt (27.5 dB) and 0.8 dB at
-ss_hot (22.7 dB).
+was not kept. The discriminator now carries 0.2 pF from OUT to AVSS, and its tail was widened to keep 76 mV
+above saturation at ss_cold with the pair near balance. A first try with 0.5 pF removed the
+false hits at the four corners in CI, lowered the ENC estimate from 1014 to 653 e- at tt (the
+noise bandwidth fell more than the gain), and cut the 1 fC step at OUT from 26.3 to 18.4 mV, but
+took the preamplifier's phase margin to 54 to 57 degrees. Reruns of the stability and ripple
+decks of that run with the load changed gave, at the four corners, 70 to 73 degrees and no
+false hit with 0.2 pF, and 63 to 66 degrees with 0.29 pF. The load costs supply rejection at
+1 MHz (1.7 dB at tt with 0.5 pF).
 
 Input cascode gate at the crossings
 -----------------------------------

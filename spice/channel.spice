@@ -15,4 +15,4 @@ xcore AVDD AVSS IN VBL VTHR IREF HIT OUT OUT HOLD HOLD channel_core
 
 * the design's nominal 2 fC setting of VTHR, at the bench baseline of 0.38 V
 .param baseline_nominal = 0.38
-.param threshold_nominal = 0.346
+.param threshold_nominal = 0.338

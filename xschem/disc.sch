@@ -109,11 +109,11 @@ C {lab_pin.sym} 420 -400 0 1 {name=l60 lab=AVDD}
 T {tail 10 uA, 1:1; wide, 76 mV} 360 -340 0 0 0.2 0.2 {}
 T {above saturation at ss_cold} 360 -320 0 0 0.2 0.2 {}
 T {output load} -250 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -250 -500 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -250 -500 0 0 {name=C1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -250 -530 0 1 {name=l200 lab=OUT}
 C {lab_pin.sym} -250 -470 0 1 {name=l201 lab=AVSS}
-T {0.5 pF on OUT: the folding cascode's drain
+T {0.2 pF on OUT: the folding cascode's drain
 capacitance puts about 6 fC of each clock-edged
 supply step onto OUT, which alone rings 35 mV;
-with this load it moves about 4 mV, inside half
-the 8 mV hysteresis} -120 -540 0 0 0.2 0.2 {}
+this load damps it below the hysteresis; 0.5 pF
+took the preamplifier's phase margin below 60 deg} -120 -540 0 0 0.2 0.2 {}
