@@ -40,17 +40,21 @@ margins of the signal path run there on the schematic, from ``design/channel.tom
      - 70
      - wcs
 
-The figures below come from one ``make crossings`` run (``signoff sim design/channel.toml BENCH
+The figures below come from ``make crossings`` (``signoff sim design/channel.toml BENCH
 --schematic --corner ss_cold_high,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs`` for the benches
-margins, block_bias, block_holder and block_disc) on the schematic of commit "Operating point:
-power-on latch removed, holder preset released from the supply ramp, noopiter". The four
-signed-off corners come from one ``make margins`` run of the same schematic, for comparison.
+margins, block_bias, block_holder and block_disc) and ``make margins`` for the four signed-off
+corners, on the schematic of commit "Discriminator: 0.5 pF load on OUT against the clock-edged
+ripple, wider tail; margins read with the discriminator fired; nominal 2 fC setting 0.346 V".
+The discriminator's row was rerun on the next commit, which sets that load to 0.2 pF; the
+margins are DC figures and do not depend on it.
 
 Saturation margins
 ------------------
 
 Vds - Vdsat in mV after 150 us of settling; the target is 50 mV for every signal-path device.
-Devices not listed keep more than 50 mV everywhere.
+The discriminator is read fired, with its threshold 10 mV above the baseline: resting unfired,
+its hysteresis current holds the reference device in triode by design. Devices not listed keep
+more than 50 mV everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -59,75 +63,85 @@ Devices not listed keep more than 50 mV everywhere.
      - Input
      - Input cascode
      - Folding source
-     - Discriminator reference
+     - Folding cascode
+     - Discriminator tail
      - Least
    * - tt
-     - 157.6
-     - 164.7
+     - 152.2
+     - 170.1
      - 75.1
-     - 70.8
-     - 70.8
+     - 237.0
+     - 246.2
+     - 72.7 (folded cascode)
    * - ss_cold
-     - 154.1
-     - 192.0
+     - 148.7
+     - 197.4
      - 91.3
-     - 341.4
-     - 53.0 (discriminator tail)
+     - 150.4
+     - 76.2
+     - 74.4 (folded cascode)
    * - ss_hot
-     - 183.3
-     - 147.1
+     - 173.2
+     - 157.3
      - 68.5
-     - 54.5
-     - 54.5
+     - 57.4
+     - 88.6
+     - 57.4
    * - ff_hot
-     - 161.7
-     - 141.7
+     - 158.2
+     - 145.3
      - 56.7
-     - 339.5
+     - 332.9
+     - 425.5
      - 56.7
    * - ss_cold_high
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 149.3
+     - 196.7
+     - 109.3
+     - 373.4
+     - 314.0
+     - 75.0 (folded cascode)
    * - ff_hot_low
-     - 160.6
-     - 142.9
+     - 157.7
+     - 145.8
      - 44.3
-     - 26.0
-     - 26.0
-   * - ff_cold
-     - 132.1
+     - 104.7
      - 187.2
+     - 44.3
+   * - ff_cold
+     - 133.0
+     - 186.3
      - 79.3
-     - 76.8
+     - 423.3
+     - 409.6
      - 53.7 (folded cascode)
    * - ss_cold_bcs
-     - 39.8
-     - 306.9
+     - 114.8
+     - 231.7
      - 57.7
-     - 330.2
-     - 39.8
+     - 184.8
+     - 76.5
+     - 57.7
    * - ff_hot_wcs
-     - 275.4
-     - 26.2
+     - 192.3
+     - 110.7
      - 95.0
-     - 26.1
-     - 26.1
+     - 294.2
+     - 425.1
+     - 56.8 (sink at IN)
 
-At ss_cold_high the margins bench, which holds two channels, found no operating point: gmin
-stepping, source stepping and the transient fallback all failed, so it printed nothing.
+Two cases were mended after the first crossing run. The input cascode's gate was a bias
+current across rppd resistors, so with bcs resistors the input device kept 40 mV (ss_cold_bcs)
+and with wcs resistors the cascode kept 26 mV (ff_hot_wcs); the gate now stands on a
+diode-connected nMOS. The discriminator's reference device read 26 mV at ff_hot_low and
+ff_hot_wcs because it was read resting unfired; read fired, it keeps more than 430 mV. The
+margins bench first found no operating point at ss_cold_high; with the reference resistors
+over their n-well it converges.
 
-The input device and its cascode share a window of about 330 mV, whose position is set by
-the cascode gate, a current of the bias network across rppd resistors. With bcs resistors the
-gate is low and the input device keeps 40 mV; with wcs resistors it is high and the cascode
-keeps 26 mV. A gate made of a diode-connected nMOS and a shorter resistor would track the
-devices rather than the resistors; it is not built. The discriminator's reference device is
-read with the threshold 1 mV below the baseline, where the hysteresis current already holds
-the first stage off balance, so its 26 mV at ff_hot_low and ff_hot_wcs is the margin of a
-resting comparator rather than of one at its trip point. The folding source's 44 mV at
-ff_hot_low is the cost of 1.08 V with fast, hot devices.
+The folding source keeps 44 mV at ff_hot_low, the one margin under 50 mV. Its window with the
+folding cascode is set by the cascode-gate branch (a diode and 47 um of rppd): at ss_hot the
+cascode keeps 57 mV, so a shift of the branch that gave the source 6 mV more at ff_hot_low
+would leave the cascode near 51 mV at ss_hot. It is not mended.
 
 Block benches
 -------------
@@ -149,40 +163,40 @@ Block benches
      - -0.14
      - 3.20
      - -6.4
-     - 7.1
-     - 5.8
+     - 6.9
+     - 7.0
    * - ff_hot_low
      - 0.85
      - 83.3
      - -1.60
      - 0.92
      - 6.7
-     - 9.7
-     - 6.5
+     - 8.8
+     - 7.4
    * - ff_cold
      - 0.78
      - 71.9
      - 0.69
      - 1.03
      - -2.3
-     - 8.2
-     - 5.9
+     - 7.4
+     - 6.9
    * - ss_cold_bcs
      - 0.99
      - 71.6
      - -0.14
      - 1.75
      - 0.6
-     - 7.2
-     - 6.0
+     - 7.0
+     - 7.0
    * - ff_hot_wcs
      - 0.83
      - 84.1
      - -1.59
      - 1.38
      - 0.5
-     - 9.6
-     - 6.5
+     - 8.7
+     - 7.5
 
 Every bias branch settles within 1 us, and the discriminator's delay stays under the 10 ns
 budget. The holder's ready error, OUT against VBL 55 us after power-up in its block bench,
@@ -194,7 +208,5 @@ Open cases
 ----------
 
 Each miss stands in ``signoff/pending`` under a key without a colon, so that it can become a
-locked row: ``crossing_ss_cold_high`` (no operating point for the margins bench; holder ready
-error), ``crossing_ff_hot_low`` (folding source 44 mV, discriminator reference 26 mV, holder
-ready error), ``crossing_ss_cold_bcs`` (input device 40 mV) and ``crossing_ff_hot_wcs`` (input
-cascode 26 mV, discriminator reference 26 mV). None has been mended yet.
+locked row: ``crossing_ss_cold_high`` (holder ready error) and ``crossing_ff_hot_low`` (folding
+source 44 mV, holder ready error).

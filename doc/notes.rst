@@ -222,6 +222,14 @@ preset therefore starts with the supply and ends about 2 ms after IREF arrives, 
 With both changes every corner, crossing and sample converged by gmin stepping, except ff_hot,
 ff at 1.08 V and ff with wcs passives, which converged by source stepping.
 
+The convergence stays fragile. In the sign-off runs after these changes, each circuit edit
+moved which single operating point failed: one step of the ToT sweep's threshold search at
+ss_cold with 0.5 pF on OUT, one step of the ripple bench's search at ss_cold with 0.2 pF. A
+sweep of VTHR over 33 values at ss_cold on the extracted core failed at three of them, and at
+one with every kit resistor replaced by an ideal one, so the resistor models are not the whole
+cause. The benches that search by repeated operating points void their figure when one step
+falls back, which is what the pending list records.
+
 Tried before the causes were found, each without success at ss_cold: a POR coupled through a
 capacitor with a pull-down, nodesets on POR, the timer, the release node, IN, OUT and HOLD, a
 Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD, and the solver options

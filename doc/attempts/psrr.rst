@@ -50,3 +50,9 @@ On the drawn preamplifier the capacitance of the folding source's gate to AVSS (
 shielding, against 4.5 pF to AVDD) costs about 2 dB: each fF there is worth about 0.9 dB near
 30 dB. The next attempt is a larger C1 on that gate, and a folding cascode whose headroom at
 ss_hot allows a larger Vds, since ss_hot is the corner furthest from the row.
+
+Later changes, not attempts on this row, moved the figure: the input cascode's gate on a
+tracking diode and the 0.2 pF load on OUT that damps the clock-edged ripple. On the extracted
+core (sign-off run of commit "Discriminator load 0.2 pF, keeping the preamplifier's phase
+margin; nominal 2 fC setting 0.338 V") the row gives 27.9 dB at tt, 29.0 dB at ss_cold,
+23.2 dB at ss_hot and 26.8 dB at ff_hot.

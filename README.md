@@ -29,29 +29,35 @@ turns the ToT into a code and runs beside the transistors through ngspice's d_co
 
 ## Results
 
-The figures are from one `signoff run signoff/channel.toml` on the schematic (no layout is drawn
-yet), at the typical corner (tt: 1.2 V, 27 C); `make sim BENCH=name CORNER=tt` reproduces each.
-The CPU time is the user time of one bench at tt on one thread, measured with `/usr/bin/time`. The other corners are not closed yet, and
-`signoff/pending` lists every row that is unmet or unbuilt, with its figures.
+The figures are from the sign-off run of `.ci/run` on a clean clone of commit "Discriminator
+load 0.2 pF, keeping the preamplifier's phase margin; nominal 2 fC setting 0.338 V", at the
+four corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ss_hot: 1.08 V, 70 C; ff_hot: 1.32 V,
+70 C). The preamplifier, the feedback network and the holder are simulated from their
+extracted layouts (capacitance only), the bias network and the discriminator from their
+schematics; signoff labels each row "on the schematic" because two blocks are not drawn.
+`make sim BENCH=name CORNER=corner` reruns one bench at one corner, and `signoff/pending`
+lists every row that is unmet or unbuilt.
 
-| Row | Bench | Limit | tt | CPU |
-|---|---|---|---|---|
-| enc (ENC, a .noise estimate) | noise | at most 1500 e- | 966 e- (input device 696, folding source 581, parallel 167) | 19 s |
-| linearity, 5 to 100 fC | tot_sweep | at most 10% | 4.2% | 106 s |
-| linearity_3fc (stretch) | tot_sweep | at most 10% | 6.3% | (same run) |
-| tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.12 us | (same run) |
-| psrr at 1 MHz | psrr | at least 30 dB | 25.5 dB, unmet | 3 s |
-| false_hits | ripple | 0 | 0 | 107 s |
-| dispersion (30 samples) | threshold | sigma at most 0.3 fC | 1 of 30 samples without an operating point | about 70 s a sample |
-| power | power | at most 800 uW | 426 uW | 7 s |
-| preamp_pm | stability | at least 60 deg | 88.6 deg at 18.5 MHz | 9 s |
-| holder_pm | stability | at least 45 deg | 72.8 deg at 660 Hz | (same run) |
-| startup (bias settling) | startup | at most 10 us | 1.5 us; channel ready after 62 us, 64 us after a late IREF | 32 s |
-| main_tt (code at 100 fC) | channel | 59 to 101 counts | 84 counts (ToT 2.117 us) | 22 s |
-| counter (code against ToT / 25 ns) | channel | at most 1 count | 0.69 counts | (same run) |
+| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| enc (a .noise estimate) | noise | at most 1500 e- | 723 | 642 | 767 | 812 |
+| linearity, 5 to 100 fC | tot_sweep | at most 10% | 2.1 | 4.0 | 2.5 | 2.4 |
+| linearity_3fc (stretch) | tot_sweep | at most 10% | 1.8 | 4.4 | 2.7 | 5.0 |
+| tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.117 | 2.128 | 2.162 | 2.103 |
+| psrr at 1 MHz | psrr | at least 30 dB | 27.9, unmet | 29.0, unmet | 23.2, unmet | 26.8, unmet |
+| false_hits | ripple | 0 | 0 | no value (see pending) | 0 | 0 |
+| dispersion (30 samples) | threshold | sigma at most 0.3 fC | 0.110 fC | | | |
+| power | power | at most 800 uW | 446 uW | | | |
+| main (code at 100 fC) | channel | 59 to 101 counts | 84 | 85 | 86 | 84 |
+| counter (code against ToT / 25 ns) | channel | at most 1 count | 0.62 | 0.04 | 0.31 | 0.09 |
+| preamp_pm | stability | at least 60 deg | 70.7 | 71.5 | 72.5 | 69.7 |
+| holder_pm | stability | at least 45 deg | 72.3 | 72.0 | 74.0 | 80.3 |
+| startup (bias settling) | startup | at most 10 us | 1.17 | 1.94 | 1.97 | 0.53 |
 
-The gain at OUT is 25.9 mV/fC, and the design's nominal 2 fC setting of VTHR is 0.33 V with VBL
-at 0.38 V; the bisection in the ToT sweep finds the 2 fC threshold at 0.334 V.
+The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
+own configurations (`signoff/preamp.toml`, `signoff/feedback.toml`, `signoff/holder.toml`)
+pass DRC, LVS and their block rows in the same run; `doc/crossings.rst` holds the runs at the
+crossings of the corners, and `doc/layout_*.png` the three layouts.
 
 ## Use
 
