@@ -44,7 +44,7 @@ build/netlists/%.spice: xschem/%.sch
 layout: setup $(foreach cell,$(LAYOUTS),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
 # each script writes CELL.mag and the final CELL.gds into build/layout
-build/layout/%.gds: layout/%.tcl $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.tcl layout/labels.tcl $(wildcard layout/*.py)
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$@ was not written"; exit 1; }

@@ -140,16 +140,7 @@ proc well_tap {x1 x2 y} {
     rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
 }
 
-proc port_label {name layer x y number} {
-    box values [coord [expr {$x - 0.05}]] [coord [expr {$y - 0.05}]] [coord [expr {$x + 0.05}]] [coord [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $number
-}
-
-proc net_label {name layer x y} {
-    box values [coord [expr {$x - 0.05}]] [coord [expr {$y - 0.05}]] [coord [expr {$x + 0.05}]] [coord [expr {$y + 0.05}]]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] labels.tcl]
 
 # two chains zigzag through a pair of rows, one starting in each row, so that every row
 # and column alternates between them; at each inner column boundary one crosses down on

@@ -51,16 +51,7 @@ proc place {cell x y name} {
     select clear
 }
 
-proc port_label {name layer x y number} {
-    box values [coord [expr {$x - 0.05}]] [coord [expr {$y - 0.05}]] [coord [expr {$x + 0.05}]] [coord [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $number
-}
-
-proc net_label {name layer x y} {
-    box values [coord [expr {$x - 0.05}]] [coord [expr {$y - 0.05}]] [coord [expr {$x + 0.05}]] [coord [expr {$y + 0.05}]]
-    label $name c $layer
-}
+source [file join [file dirname [info script]] labels.tcl]
 
 # MOS with a guard ring and gate contacts at both ends; the kit's generator centres it on
 # (x, y), with columns at a pitch of l + 0.38 um
