@@ -230,6 +230,13 @@ one with every kit resistor replaced by an ideal one, so the resistor models are
 cause. The benches that search by repeated operating points void their figure when one step
 falls back, which is what the pending list records.
 
+A first version of the fix coupled the release node to POR rather than to AVDD. The preset
+switch then opened when POR fell, about 14 us after power-up at ss_cold, while IN was still
+slewing down from 0.67 V; the holder, saturated meanwhile, carried HOLD away and OUT sat about
+20 mV above VBL at 120 us, so the start-up bench found the channel not ready (a scratch copy of
+the start-up deck at ss_cold). Coupling to AVDD keeps the switch closed for the milliseconds that
+the discharge chain takes, as the latch-driven release did.
+
 Tried before the causes were found, each without success at ss_cold: a POR coupled through a
 capacitor with a pull-down, nodesets on POR, the timer, the release node, IN, OUT and HOLD, a
 Schmitt trigger without hysteresis, a clamp diode from IREF to AVDD, and the solver options
@@ -254,12 +261,15 @@ the 2 fC signal then reached the pair at a third of its height (the 2 fC setting
 moved from 0.31 V to 0.36 V) and the delay at 10 mV overdrive rose from 6 ns to 126 ns, so it
 was not kept. The discriminator now carries 0.2 pF from OUT to AVSS, and its tail was widened to keep 76 mV
 above saturation at ss_cold with the pair near balance. A first try with 0.5 pF removed the
-false hits at the four corners in CI, lowered the ENC estimate from 1014 to 653 e- at tt (the
+false hits at the four corners in the sign-off run of commit 731fa0d, lowered the ENC estimate from 1014 to 653 e- at tt (the
 noise bandwidth fell more than the gain), and cut the 1 fC step at OUT from 26.3 to 18.4 mV, but
 took the preamplifier's phase margin to 54 to 57 degrees. Reruns of the stability and ripple
 decks of that run with the load changed gave, at the four corners, 70 to 73 degrees and no
-false hit with 0.2 pF, and 63 to 66 degrees with 0.29 pF. The load costs supply rejection at
-1 MHz (1.7 dB at tt with 0.5 pF).
+false hit with 0.2 pF, and 63 to 66 degrees with 0.29 pF. The sign-off run of commit 7be3664,
+with 0.2 pF, gives 69.7 to 72.5 degrees and no false hit at tt, ss_hot and ff_hot; at ss_cold
+one step of the bench's threshold search fell to the transient fallback and the bench gave no
+figure. The load costs supply rejection at 1 MHz (1.7 dB at tt with 0.5 pF). The 76 mV of the
+tail comes from ``make margins`` on the schematic.
 
 Input cascode gate at the crossings
 -----------------------------------
