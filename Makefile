@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := feedback holder preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup netlists rtl layout sim run test check margins crossings pictures clean
+.PHONY: setup netlists rtl layout sim run test check margins crossings pictures nodeset clean
 
 APT_PACKAGES := tcl tcllib rsync
 TOOLS := ngspice xschem iverilog magic klayout signoff
@@ -71,6 +71,15 @@ crossings: netlists
 	for bench in $(CROSSING_BENCHES) ; do \
 	  signoff sim $(DESIGN) $$bench --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) | tee build/design/$$bench.log ; \
 	done
+
+# the channel core's starting guesses, from the ss_cold operating point of the drawn core; rerun
+# after a circuit or layout change
+NODESET_RUN := build/signoff/channel.sim.operating_point/spec/operating_point
+
+nodeset: netlists layout
+	signoff sim signoff/channel.toml operating_point --corner ss_cold
+	tclsh scripts/nodeset.tcl $(NODESET_RUN)/ss_cold/operating_point.txt > build/nodeset.spice
+	mv build/nodeset.spice spice/nodeset.spice
 
 pictures: layout
 	for cell in $(LAYOUTS) ; do $$PYTHON_EXE layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1 ; done

@@ -125,7 +125,9 @@ the last column come from the runs listed in the README's table of results.
      - ngspice's first Newton solve from zero leaves NaN that every later stepping starts
        from: the configurations set noopiter. The holder's preset switch was driven from the
        bias network's power-on latch: the latch is removed and the preset released by a
-       capacitor from AVDD and a long discharge chain.
+       capacitor from AVDD and a long discharge chain. Single steps of the threshold searches
+       still fell back at random at ss_cold; the channel core now carries nodesets at the
+       ss_cold operating point (``make nodeset``).
      - threshold bench, 30 samples; every bench at ss_cold
    * - 17
      - The ToT curve is S-shaped, 9.8% at ff_hot against the 10% row.
@@ -148,7 +150,7 @@ the last column come from the runs listed in the README's table of results.
      - ripple bench, row false_hits
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
-the runs named. Finding 3 needs the ss_cold runs, whose operating point does not converge yet,
-and finding 7 is not met (25.5 dB at tt); both stand in the pending list. The supply dip of
+the runs named. Finding 3 needs the ss_cold runs, and finding 7 is not met (25.5 dB at tt);
+both stood in the pending list when they were found. The supply dip of
 case 12 was run on the bias network's power-on latch, which has since been removed (finding 16);
 the holder's present release path has not been run with a supply dip.

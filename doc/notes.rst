@@ -228,7 +228,22 @@ ss_cold with 0.5 pF on OUT, one step of the ripple bench's search at ss_cold wit
 sweep of VTHR over 33 values at ss_cold on the extracted core failed at three of them, and at
 one with every kit resistor replaced by an ideal one, so the resistor models are not the whole
 cause. The benches that search by repeated operating points void their figure when one step
-falls back, which is what the pending list records.
+falls back.
+
+The fix is a set of starting guesses. ``make nodeset`` runs the operating point of the drawn
+core at ss_cold (benches/operating_point.spice) and writes a ``.nodeset`` for each port and named
+net of the blocks (spice/nodeset.spice, 140 nodes), which the channel core includes; extracted
+nets (net_*) are left out, since their names change with the layout. With noopiter the first
+gmin step starts from these values. In scratch runs at ss_cold on the extracted core, 66
+operating points at VTHR from 0.30 to 0.37 V all converged by gmin stepping (four by true gmin
+stepping after dynamic gmin stepping failed), against 2 of 33 falling back without the
+nodesets, and the bias_tail_width fault's circuit converged at the four corners. Without
+noopiter the same nodesets gave a direct solve at all four corners, but a circuit that had moved
+away from them (the fault) then failed at ss_cold every way, so noopiter stays. A sub-set of the
+nodes (the bias network, the holder or the signal path alone) left 2 to 4 of 33 falling back.
+The nodesets must follow the circuit: ``make nodeset`` is rerun after a change to a schematic or
+a layout script. ``make sim BENCH=ripple CORNER=ss_cold`` then found its 2 fC setting at 0.337 V
+in eight transients, none by the fallback, and counted 0 false hits.
 
 A first version of the fix coupled the release node to POR rather than to AVDD. The preset
 switch then opened when POR fell, about 14 us after power-up at ss_cold, while IN was still

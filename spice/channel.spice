@@ -7,6 +7,9 @@ xpreamp AVDD AVSS IN OUT_DRIVE OUT VBL ib_fold ib_casc ib_sink ib_vcas preamp
 xfeedback AVDD AVSS IN OUT VBL HOLD ib_tail feedback
 xholder AVDD AVSS OUT VBL HOLD_DRIVE ib_hold ib_repl holder
 xdisc AVDD AVSS OUT VTHR HIT ib_disc disc
+* ngspice's Newton solve from zero fails at random at ss_cold (doc/notes.rst, Operating point at
+* ss_cold); starting from the ss_cold operating point it converges at once at every corner
+.include nodeset.spice
 .ends channel_core
 
 .subckt channel AVDD AVSS IN VBL VTHR IREF HIT
