@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := feedback holder preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup netlists rtl layout sim run test check margins crossings pictures nodeset clean
+.PHONY: setup netlists rtl layout sim run flow test check margins crossings pictures nodeset clean
 
 APT_PACKAGES := tcl tcllib rsync
 TOOLS := ngspice xschem iverilog magic klayout signoff
@@ -86,6 +86,9 @@ pictures: layout
 
 run: netlists rtl
 	signoff sim signoff/channel.toml channel --corner tt
+
+flow: setup
+	bash flow/run.sh
 
 test: setup
 	tclsh tests/run.tcl

@@ -1,5 +1,10 @@
 namespace eval measure {}
 
+# a finite number; Tcl reads nan and inf as doubles too
+proc measure::number {text} {
+    expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}
+
 # numbers from a whitespace table; anything else is an error
 proc measure::read_table {path columns} {
     if {![file readable $path]} {
@@ -20,7 +25,7 @@ proc measure::read_table {path columns} {
             error "$path line $number: expected $columns numbers, got '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![measure::number $field]} {
                 close $handle
                 error "$path line $number: '$field' is not a number"
             }
@@ -131,7 +136,7 @@ proc measure::read_pairs {path} {
         if {[llength $fields] == 0} {
             continue
         }
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![measure::number [lindex $fields 1]]} {
             close $handle
             error "$path: cannot read '$line'"
         }
