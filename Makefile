@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := bias preamp feedback holder disc
-BENCHES := noise tot_sweep psrr ripple threshold power stability startup channel
+BENCHES := noise tot_sweep psrr ripple threshold power stability startup channel model counter_tb counter_flow waveforms
 CORNERS := tt ss_cold ss_hot ff_hot
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := feedback holder preamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup netlists rtl layout sim run flow test check margins crossings pictures nodeset clean
+.PHONY: setup netlists rtl layout sim run flow counter_tb linearity test check margins crossings pictures datasheet nodeset clean
 
 APT_PACKAGES := tcl tcllib rsync
 TOOLS := ngspice xschem iverilog magic klayout signoff
@@ -84,11 +84,40 @@ nodeset: netlists layout
 pictures: layout
 	for cell in $(LAYOUTS) ; do $$PYTHON_EXE layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1 ; done
 
+# the datasheet's plots doc/datasheet_*.png, committed: gnuplot runs doc/plots/*.gp on the tables in
+# build/datasheet, from runs at tt (noise at every corner) and the model's record
+DATASHEET := build/datasheet
+PLOT_PACKAGES := gnuplot-nox
+PLOTS := tot enc waveforms psrr
+DATASHEET_RUNS := noise:$(subst $(space),$(comma),$(CORNERS)) tot_sweep:tt waveforms:tt psrr:tt
+
+# one ngspice a run, the runs side by side. signoff sim exits 1 on an unmet row (psrr at tt), so
+# scripts/datasheet.tcl checks the tables instead
+datasheet: netlists layout linearity
+	@command -v gnuplot > /dev/null || { apt-get update -q && apt-get install -y -q $(PLOT_PACKAGES); }
+	rm -rf $(DATASHEET)
+	@mkdir -p $(DATASHEET)
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; \
+	  echo "signoff sim signoff/channel.toml $$bench --corner $${run#*:} -j 1 --out $(DATASHEET)/$$bench"; \
+	  signoff sim signoff/channel.toml $$bench --corner $${run#*:} -j 1 --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1 & \
+	done; wait
+	@for run in $(DATASHEET_RUNS); do cat $(DATASHEET)/$${run%%:*}.log; done
+	tclsh scripts/datasheet.tcl $(DATASHEET) build/linearity/record.txt
+	for plot in $(PLOTS); do gnuplot -e "tables = '$(DATASHEET)'" doc/plots/$$plot.gp || exit 1; done
+
 run: netlists rtl
 	signoff sim signoff/channel.toml channel --corner tt
 
 flow: setup
 	bash flow/run.sh
+
+counter_tb: setup
+	tclsh tb/run_counter_tb.tcl
+
+# the model's full ToT record at tt, recorded in the datasheet
+linearity: setup
+	tclsh model/linearity.tcl
 
 test: setup
 	tclsh tests/run.tcl

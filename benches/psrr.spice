@@ -11,6 +11,7 @@ xreferences vbl vthr iref 0 references baseline={baseline_nominal} threshold={th
 save v(xchannel.out)
 ac dec 20 10k 10meg
 let rejection = -db(v(xchannel.out))
+wrdata psrr_curve.txt rejection
 meas ac psrr_1mhz_db find rejection at=1meg
 .endc
 .end

@@ -18,7 +18,8 @@ proc deck {name} {
     close $handle
 }
 
-# an operating point that falls back to a transient one, or any error, voids the run
+# an operating point that falls back to a transient one, or any error, voids the run; a gmin
+# stepping that fails and is followed by one that completes does not
 proc simulate {name} {
     deck $name
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
@@ -27,7 +28,7 @@ proc simulate {name} {
     set handle [open $name.log r]
     set log [read $handle]
     close $handle
-    foreach pattern {{Transient op started} {timestep too small} {[Ee]rror} {failed}} {
+    foreach pattern {{Transient op} {timestep too small} {[Ee]rror} {DC solution failed} {source stepping failed}} {
         if {[regexp -line ".*$pattern.*" $log line]} {
             error "ngspice $name: $line"
         }

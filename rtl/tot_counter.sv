@@ -20,7 +20,8 @@ module tot_counter (
             captured <= 1'b1;
     end
 
-    // two-stage synchroniser on the hit level or its captured edge
+    // two-stage synchroniser on the hit level or its captured edge; the capture stands in for
+    // one clock only, so a hit shorter than a period counts once
     logic [1:0] sync;
     logic       seen;
 
@@ -28,7 +29,7 @@ module tot_counter (
         if (!rst_n)
             sync <= 2'b00;
         else
-            sync <= {sync[0], hit | captured};
+            sync <= {sync[0], hit | (captured & ~sync[0])};
     end
 
     assign seen = sync[1];

@@ -77,8 +77,12 @@ configuration in `signoff/`, and only a last line of SIGNOFF PASS is signed off.
 means that everything that failed stands in `signoff/pending`, which CI prints.
 
 While designing, `make sim BENCH=name CORNER=tt` runs one bench at one corner. The benches are
-noise, tot_sweep, psrr, ripple, threshold, power, stability, startup and channel, and the block
-benches block_bias and block_disc; the corners are tt, ss_cold, ss_hot and ff_hot. The holder's
+noise, tot_sweep, psrr, ripple, threshold, power, stability, startup and channel, the model's
+bench model, the counter's benches counter_tb and counter_flow (which have no corners, and run
+with CORNER=tt), and the block benches block_bias and block_disc; the corners are tt, ss_cold,
+ss_hot and ff_hot; waveforms draws OUT and HIT for the datasheet. `make counter_tb` and `make flow` run the counter's bench and its stock flow
+alone, `make linearity` writes the model's full ToT record, and `make datasheet` reruns the
+benches behind the datasheet's plots and redraws them. The holder's
 block bench reads its devices by name, so it runs on the schematic in `design/channel.toml`
 (`make crossings`); `make margins` prints the saturation margins at the four corners. The
 channel core starts its operating point from the nodesets in `spice/nodeset.spice`, which `make
@@ -97,7 +101,10 @@ schematic or a layout script.
 | `layout/` | the Magic scripts of the drawn blocks (preamp, feedback, holder), the resistor-marker patch of their GDS and the layout picture command |
 | `design/` | the schematic-only configuration behind `make margins` and `make crossings` |
 | `rtl/` | the ToT counter and its d_cosim wrapper |
-| `scripts/` | the measurements written here (line fit, ENC shares, hit count) and the nodeset writer, in Tcl |
-| `tests/` | the measurements' tests; `tests/cases/` holds their inputs |
+| `model/` | the real-number model of the channel, its bench (block decks, parameter fit, comparison at 50 fC) and its linearity record |
+| `tb/` | the counter's self-checking bench around the model, with its reset test |
+| `flow/` | the counter's stock OpenROAD flow: configuration, constraints and the script that prints its slack and violations |
+| `scripts/` | the measurements written here (line fit, ENC shares, hit count, the flow's reports) and the nodeset writer, in Tcl |
+| `tests/` | the measurements' tests (the model's fit among them); `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
-| `doc/` | the design review, the design notes, the crossing runs, the attempts on unmet rows and the layout pictures |
+| `doc/` | the datasheet and its plots (`doc/plots/` holds the gnuplot scripts of `make datasheet`), the design review, the design notes, the crossing runs, the attempts on unmet rows and the layout pictures |
