@@ -319,6 +319,30 @@ The self-cascode tail kept only 26 mV above saturation at ss_cold. One long devi
 keeps 82 mV there and gave slightly better supply rejection than the self-cascode, because at
 1 MHz the tail's output conductance matters more than its drain junction.
 
+Model's trailing edge from the peak gain
+----------------------------------------
+
+The first model took its charge gain from the peak of OUT after 1 fC (21.5 mV/fC at tt) and let
+HIT fall when the charge left reached the discriminator's release level divided by that gain.
+The model bench then gave 1021.7 ns at 50 fC against 1071.7 ns on the transistors, 4.7% at tt.
+The peak is cut by the discharge during the charge's own arrival, while on the return the charge
+left and OUT are tied by the slower slope of the ramp (23.8 mV/fC at tt), and OUT lags the
+charge left by the loop's settling. The model now takes its gain from the return's slope and
+its lag from the return times at 20 and 80 fC, and keeps the peak gain only for the threshold
+charge; the bench gave 0.67% at tt and 0.18% at ss_cold (``make sim BENCH=model``).
+
+Counter reading 2 for a short hit
+---------------------------------
+
+The counter's capture flip-flop stayed set until the synchroniser's second stage had seen it,
+so the first stage sampled it twice and a hit shorter than a clock period read 2, against
+ToT / 25 ns within one count; the counter's bench found it with hits of 0.2 to 24 ns. The
+capture now feeds the first stage only while that stage is low, so such a hit counts once;
+long hits count as before, and the stock flow closed again with 3.67 ns of setup and 0.13 ns of
+hold slack (``make flow``). In Icarus 13, ``$isunknown`` on a concatenation of variables
+returns 1 even when every bit is known, so the bench's reset test checks a named vector of the
+counter's outputs.
+
 Layout traps
 ------------
 

@@ -45,6 +45,19 @@ attempts so far, each run at tt with an AC source of 1 V on AVDD.
        network, and on a copy of the configuration with the extracted preamplifier too
      - schematic: 31.6 dB at tt, 26.1 dB at ss_hot, 30.4 dB at ff_hot, no operating point at
        ss_cold; extracted preamplifier: 29.2, 24.5 and 28.5 dB, and 30.4 dB at ss_cold
+   * - 5
+     - C1 from 4.5 pF to 8.4 pF (one 75 um square, the largest MIM), and the replica M9 from
+       10 fingers to 2 (1/30 of M6's density), which lowers the fold by 36 mV at ss_cold. At
+       ss_hot the folding cascode sat 58 mV above its Vdsat with an intrinsic gain of 36, so
+       the source's drain followed AVDD only to 34 mV/V and coupled into the source's gate
+       through its gate-drain capacitance.
+     - ``signoff sim signoff/channel.toml psrr --corner C`` on the extracted preamplifier,
+       after ``make nodeset``
+     - 29.7 dB at tt, 31.1 dB at ss_cold, 26.9 dB at ss_hot, 28.6 dB at ff_hot
+   * - 6
+     - Attempt 5 with a second 8.4 pF square (C1B) beside C1, 16.8 pF on the source's gate.
+     - as attempt 5
+     - 30.5 dB at tt, 31.8 dB at ss_cold, 27.9 dB at ss_hot, 29.4 dB at ff_hot
 
 On the drawn preamplifier the capacitance of the folding source's gate to AVSS (2.3 fF after
 shielding, against 4.5 pF to AVDD) costs about 2 dB: each fF there is worth about 0.9 dB near
@@ -56,3 +69,38 @@ tracking diode and the 0.2 pF load on OUT that damps the clock-edged ripple. On 
 core (sign-off run of commit "Discriminator load 0.2 pF, keeping the preamplifier's phase
 margin; nominal 2 fC setting 0.338 V") the row gives 27.9 dB at tt, 29.0 dB at ss_cold,
 23.2 dB at ss_hot and 26.8 dB at ff_hot.
+
+After attempt 6 the folded cascode (M6) keeps 40 mV above saturation at ss_cold with OUT at VBL
+(``signoff sim design/channel.toml margins --schematic --corner ss_cold``), against the 50 mV of
+the folding branch's budget, so the lower fold of attempts 5 and 6 cannot stay as drawn, and
+neither attempt is in the design: both were run on a copy of the project, where the other rows
+were run only for stability (tt, ss_hot) and the channel bench (tt, ss_hot), which held.
+
+AC runs of the extracted core at ss_hot, with ideal elements added in a scratch copy, bound what
+the folding source can still give. Referred to a current into the fold, 1 uA/V gives 0.026 V/V
+at OUT at 1 MHz, so the row needs less than 1.2 uA/V in all. Before attempt 5 the folding
+source carried 3.6 uA/V, mostly in phase with AVDD, and its cascode added 1.4 uA/V in
+quadrature through about 230 fF of gate-drain and drain-junction capacitance onto nodes that
+follow AVDD. An ideal regulated cascode (gain 10 or 30 on the source's drain) removed the
+in-phase part but left 25.9 dB at ss_hot, and an ideal gate on top of it 24.4 dB, because the
+cascode's capacitance and the bias network's and feedback cell's shares (about 0.8 uA/V
+together) remain. A larger hold capacitor saturates the same way (28.0 dB at ss_hot with
+16.8 pF), and a longer IB_CASC sink in the bias network (10u/8u or 12.5u/10u) gave 21.0 and
+19.3 dB at ss_hot, because it moved the cascode's gate and the source's Vds.
+
+Where the ripple enters
+-----------------------
+
+An AC run at ss_hot on the extracted core, with each block's AVDD on a source of its own, gave
+these gains from AVDD to OUT at 1 MHz, magnitude and phase: the whole channel 0.069 at 89 degrees
+(23.2 dB, the row's figure); the preamplifier alone 0.082 at 76, the bias network 0.011 at -144,
+the feedback network 0.011 at -159, the holder 0.0009 and the discriminator 0.0002. A second run,
+with the preamplifier from its schematic and each of its devices' AVDD connections on a source of
+its own (whole channel 0.057), split the preamplifier: the folding source M3 (source and body)
+gives 28.0 at 65 degrees and the capacitor C1 that holds its gate to AVDD 25.7 at -111, which
+cancel to about 2.9; the IB_FOLD diode M5 gives 1.85 at 159 degrees, the IB_CASC hold capacitors
+C2 1.74 at -102, the M11 and R1 branch 0.27, the folding cascode's body 0.35 and R2's body 0.03.
+The row's figure is thus a small residual of large terms that cancel, led by how closely the
+folding source's gate follows AVDD: C1 against the gate's capacitance to AVSS and the R2 path
+from the M5 diode. The decks were scratch copies of the sign-off run's psrr deck at ss_hot.
+

@@ -29,8 +29,9 @@ turns the ToT into a code and runs beside the transistors through ngspice's d_co
 
 ## Results
 
-The figures are from the sign-off run of `.ci/run` on a clean clone of commit "Discriminator
-load 0.2 pF, keeping the preamplifier's phase margin; nominal 2 fC setting 0.338 V", at the
+The figures are from the sign-off run of `.ci/run` on a clean clone of commit "Counter bench
+with its reset test and the logic fault; short hits count once; datasheet plots and the model's
+linearity record", at the
 four corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ss_hot: 1.08 V, 70 C; ff_hot: 1.32 V,
 70 C). The preamplifier, the feedback network and the holder are simulated from their
 extracted layouts (capacitance only), the bias network and the discriminator from their
@@ -45,7 +46,7 @@ lists every row that is unmet or unbuilt.
 | linearity_3fc (stretch) | tot_sweep | at most 10% | 1.8 | 4.4 | 2.7 | 5.0 |
 | tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.117 | 2.128 | 2.162 | 2.103 |
 | psrr at 1 MHz | psrr | at least 30 dB | 27.9, unmet | 29.0, unmet | 23.2, unmet | 26.8, unmet |
-| false_hits | ripple | 0 | 0 | no value (see pending) | 0 | 0 |
+| false_hits | ripple | 0 | 0 | 0 | 0 | 0 |
 | dispersion (30 samples) | threshold | sigma at most 0.3 fC | 0.110 fC | | | |
 | power | power | at most 800 uW | 446 uW | | | |
 | main (code at 100 fC) | channel | 59 to 101 counts | 84 | 85 | 86 | 84 |
@@ -53,11 +54,20 @@ lists every row that is unmet or unbuilt.
 | preamp_pm | stability | at least 60 deg | 70.7 | 71.5 | 72.5 | 69.7 |
 | holder_pm | stability | at least 45 deg | 72.3 | 72.0 | 74.0 | 80.3 |
 | startup (bias settling) | startup | at most 10 us | 1.17 | 1.94 | 1.97 | 0.53 |
+| model (ToT at 50 fC against the transistors) | model | at most 5% | 0.67 | 0.18 | 0.40 | 1.26 |
+| logic_bench (failures in 294 cases) | counter_tb | 0 | 0 | | | |
+| slack_setup (slow and fast libraries, 5% derate) | counter_flow | at least 0 ns | 3.67 | | | |
+| slack_hold | counter_flow | at least 0 ns | 0.13 | | | |
+| route_violations | counter_flow | 0 | 0 | | | |
 
 The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
 own configurations (`signoff/preamp.toml`, `signoff/feedback.toml`, `signoff/holder.toml`)
 pass DRC, LVS and their block rows in the same run; `doc/crossings.rst` holds the runs at the
-crossings of the corners, and `doc/layout_*.png` the three layouts.
+crossings of the corners, and `doc/layout_*.png` the three layouts. The model row is judged on
+the model bench, the logic and flow rows at one corner, since they have none. `doc/datasheet.rst`
+is the channel's datasheet: ports, operating conditions, these characteristics with their
+sources, the ToT transfer against the model, the spread over mismatch, the counter, the model's
+parameters at each corner and what stays unmet.
 
 ## Use
 
@@ -80,14 +90,14 @@ While designing, `make sim BENCH=name CORNER=tt` runs one bench at one corner. T
 noise, tot_sweep, psrr, ripple, threshold, power, stability, startup and channel, the model's
 bench model, the counter's benches counter_tb and counter_flow (which have no corners, and run
 with CORNER=tt), and the block benches block_bias and block_disc; the corners are tt, ss_cold,
-ss_hot and ff_hot; waveforms draws OUT and HIT for the datasheet. `make counter_tb` and `make flow` run the counter's bench and its stock flow
-alone, `make linearity` writes the model's full ToT record, and `make datasheet` reruns the
-benches behind the datasheet's plots and redraws them. The holder's
-block bench reads its devices by name, so it runs on the schematic in `design/channel.toml`
-(`make crossings`); `make margins` prints the saturation margins at the four corners. The
-channel core starts its operating point from the nodesets in `spice/nodeset.spice`, which `make
-nodeset` writes from the drawn core's operating point at ss_cold; rerun it after a change to a
-schematic or a layout script.
+ss_hot and ff_hot; waveforms draws OUT and HIT for the datasheet. `make counter_tb` and `make
+flow` run the counter's bench and its stock flow alone, `make linearity` writes the model's full
+ToT record, and `make datasheet` reruns the benches behind the datasheet's plots and redraws
+them. The holder's block bench reads its devices by name, so it runs on the schematic in
+`design/channel.toml` (`make crossings`); `make margins` prints the saturation margins at the
+four corners. The channel core starts its operating point from the nodesets in
+`spice/nodeset.spice`, which `make nodeset` writes from the drawn core's operating point at
+ss_cold; rerun it after a change to a schematic or a layout script.
 
 ## Layout of the project
 
