@@ -137,8 +137,10 @@ the last column come from the runs listed in the README's table of results.
      - tot_sweep bench, row linearity
    * - 18
      - Supply rejection below 30 dB.
-     - pending
-     - Fourth attempt recorded with the re-bias; the row stays pending.
+     - high
+     - Fourth attempt recorded with the re-bias. The seventh found the folding cascode passing
+       in-phase ripple current into the fold; 55 fF from AVDD to the output sink's gate draws
+       the same current from OUT (doc/attempts/psrr.rst, Attempt 7).
      - psrr bench, row psrr
    * - 19
      - After the re-bias OUT carries the 20 mV clock-edged supply steps at about 35 mV, and the

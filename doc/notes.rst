@@ -343,6 +343,21 @@ hold slack (``make flow``). In Icarus 13, ``$isunknown`` on a concatenation of v
 returns 1 even when every bit is known, so the bench's reset test checks a named vector of the
 counter's outputs.
 
+Supply rejection from the folding source
+----------------------------------------
+
+The psrr row stood at 23.2 to 29.0 dB through six attempts. AC runs that gave each block's and
+each preamplifier device's AVDD a source of its own showed the figure to be the residual of large
+terms that cancel, and a 0 V probe in M4's drain at ss_hot showed the cause: the folding cascode
+passes 2.8 uA/V of ripple current into the fold in phase with AVDD, half from the source's drain
+falling short of AVDD through its 42 uS output conductance, half from its gate falling short
+through its 2.3 mS. More headroom, a larger gate capacitor and ideal regulated cascodes each
+left ss_hot below 30 dB. The fix cancels the current where it arrives: C7, 55 fF from AVDD to the
+output sink's filtered gate, puts about 3% of AVDD on M7's gate, and M7 then draws a matching
+current from OUT. No operating point moves; the row gives 34.1 dB at tt, 33.9 at ss_cold, 36.6
+at ss_hot and 36.5 at ff_hot on the extracted core (doc/attempts/psrr.rst, Attempt 7). The
+cancellation holds about 4 dB of margin, and each fF of C7 moves OUT by about 1 mV/V at 1 MHz.
+
 Layout traps
 ------------
 

@@ -24,6 +24,7 @@ set filter_sink 26
 set filter_cascn 36
 set filter_cascp 26
 set feedback_cap 4.2
+set cancel_cap 6
 
 proc coord {value} { return [format %.3fum $value] }
 
@@ -186,6 +187,7 @@ set cap_sink [magic::gencell_makecell sg13g2::cap_cmim w $filter_sink l $filter_
 set cap_cascn [magic::gencell_makecell sg13g2::cap_cmim w $filter_cascn l $filter_cascn]
 set cap_cascp [magic::gencell_makecell sg13g2::cap_cmim w $filter_cascp l $filter_cascp]
 set cap_feedback [magic::gencell_makecell sg13g2::cap_cmim w $feedback_cap l $feedback_cap]
+set cap_cancel [magic::gencell_makecell sg13g2::cap_cmim w $cancel_cap l $cancel_cap]
 load preamp
 
 # M1: even columns are drain1, the rest AVSS, the outer two tied to the ring; gates 1 to 30
@@ -512,6 +514,12 @@ rect metal4 105.2 25.4 105.8 64.6
 rect via3 105.3 25.5 105.7 25.9
 rect metal4 106.4 24.0 107.0 94.6
 rect via3 106.5 24.1 106.9 24.5
+
+# C7 right of C2B, its bottom plate joined to C2B's on metal5 and its top plate to C3's riser
+place $cap_cancel 99.6 100.0 C7
+rect metal5 94.0 98.5 96.4 101.5
+top_plate_landing 102.2 98.75 106.0 101.25 104.0 106.0 104.3
+rect metal4 104.0 34.6 104.6 100.4
 
 # AVSS up to the caps' bottom plates
 stack 125.2 8.7 126.8 9.3 1 5

@@ -101,6 +101,10 @@ C {sg13g2_pr/cap_cmim.sym} 850 50 0 0 {name=C3 model=cap_cmim w=26u l=26u m=1 sp
 C {lab_pin.sym} 850 20 0 1 {name=l51 lab=sink_gate_f}
 C {lab_pin.sym} 850 80 0 1 {name=l52 lab=AVSS}
 T {1 pF} 890 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 850 350 0 0 {name=C7 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 850 320 0 1 {name=l91 lab=sink_gate_f}
+C {lab_pin.sym} 850 380 0 1 {name=l92 lab=AVDD}
+T {55 fF to AVDD: M7 draws the ripple current that the folding source adds to the fold} 890 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R4 w=0.5u l=16u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -280 0 1 {name=l53 lab=IB_VCAS}
 C {lab_pin.sym} 1100 -220 0 1 {name=l54 lab=ref}

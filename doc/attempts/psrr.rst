@@ -58,6 +58,12 @@ attempts so far, each run at tt with an AC source of 1 V on AVDD.
      - Attempt 5 with a second 8.4 pF square (C1B) beside C1, 16.8 pF on the source's gate.
      - as attempt 5
      - 30.5 dB at tt, 31.8 dB at ss_cold, 27.9 dB at ss_hot, 29.4 dB at ff_hot
+   * - 7
+     - C7, 55 fF (one 6 um MIM square) from AVDD to M7's filtered gate, so that the output
+       sink draws from OUT the ripple current that the folding source adds to the fold. C1,
+       the replica and every operating point stay as drawn before attempt 5.
+     - as attempt 5
+     - 34.1 dB at tt, 33.9 dB at ss_cold, 36.6 dB at ss_hot, 36.5 dB at ff_hot
 
 On the drawn preamplifier the capacitance of the folding source's gate to AVSS (2.3 fF after
 shielding, against 4.5 pF to AVDD) costs about 2 dB: each fF there is worth about 0.9 dB near
@@ -104,3 +110,84 @@ The row's figure is thus a small residual of large terms that cancel, led by how
 folding source's gate follows AVDD: C1 against the gate's capacitance to AVSS and the R2 path
 from the M5 diode. The decks were scratch copies of the sign-off run's psrr deck at ss_hot.
 
+Attempt 7
+---------
+
+Attempt 7 takes the folding source's in-phase current out at OUT instead of lowering it. On the
+schematic at ss_hot, read through a 0 V source in series with M4's drain, the folding cascode
+passes 2.8 uA/V into the fold in phase with AVDD: the source's drain falls 31 mV/V short of
+AVDD, which the source's 42 uS of output conductance turns into 1.3 uA/V, and its gate 0.65 mV/V
+short, which its 2.3 mS turns into 1.5 uA/V. The 42 uS falls only to 33 uS with 27 mV more
+headroom (R1 at 54 um, which leaves M4 30 mV), so the Vds that M6's 50 mV leaves to the folding
+branch buys little. C7 against C3 and M7's gate capacitance puts 2.8% of AVDD on M7's gate at tt
+and 3.0% at ss_hot, 10 degrees ahead of AVDD at 1 MHz; above the corner of R3 with that
+capacitance the divider is flat, as the folding source's current is. C7 was sized on the
+extracted preamplifier with an ideal capacitor added in a scratch copy: 40 fF left 30.4 dB at
+ss_hot and 70 fF left 29.7 dB at ff_hot, each fF moving OUT by about 1 mV/V at 1 MHz. From
+10 kHz to 10 MHz the rejection falls nowhere by more than 0.15 dB, which it does at 10 MHz; at
+316 kHz it rises from 35.3 to 38.3 dB at tt.
+
+No operating point moves with C7. These are the other rows after attempt 7, on the extracted
+preamplifier, feedback network and holder, each run as ``signoff sim signoff/channel.toml BENCH
+--corner C``; the margins are from ``signoff sim design/channel.toml margins --schematic
+--corner C``, and power is a row at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - least saturation margin
+     - 72.8 mV, M6
+     - 76.3 mV, M6
+     - 57.4 mV, M4
+     - 56.7 mV, M3
+   * - enc
+     - 723 e-
+     - 641 e-
+     - 766 e-
+     - 812 e-
+   * - linearity, 5 to 100 fC
+     - 2.2%
+     - 4.1%
+     - 2.6%
+     - 2.3%
+   * - tot_100fc
+     - 2.115 us
+     - 2.126 us
+     - 2.160 us
+     - 2.102 us
+   * - false_hits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power
+     - 446 uW
+     -
+     -
+     -
+   * - main
+     - 84 counts
+     - 85 counts
+     - 86 counts
+     - 84 counts
+   * - preamp_pm
+     - 70.7 deg
+     - 71.5 deg
+     - 72.5 deg
+     - 69.7 deg
+   * - holder_pm
+     - 72.3 deg
+     - 72.0 deg
+     - 74.0 deg
+     - 80.3 deg
+   * - startup
+     - 1.17 us
+     - 1.94 us
+     - 1.97 us
+     - 0.53 us
