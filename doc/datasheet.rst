@@ -90,7 +90,7 @@ Electrical characteristics
 --------------------------
 
 The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit
-"Counter bench with its reset test and the logic fault; short hits count once; datasheet plots and the model's linearity record". The preamplifier, the feedback network and the holder are simulated from their
+"Preamplifier: 55 fF from AVDD to the output sink's gate cancels the folding source's ripple current; psrr met at every corner". The preamplifier, the feedback network and the holder are simulated from their
 extracted layouts (capacitance only), the bias network and the discriminator from their
 schematics; the model rows come from the model bench, which runs the same blocks. Minimum and
 maximum are over the four corners, and typical is tt.
@@ -106,27 +106,27 @@ maximum are over the four corners, and typical is tt.
      - Unit
      - Limit of the specification
    * - ENC with the 10 pF strip (a .noise estimate)
-     - 642
+     - 641
      - 723
      - 812
      - e- rms
      - at most 1500
    * - ToT at 100 fC
-     - 2.103
-     - 2.117
-     - 2.162
+     - 2.102
+     - 2.115
+     - 2.160
      - us
      - 1.5 to 2.5
    * - ToT deviation from a straight line, 5 to 100 fC
-     - 2.1
-     - 2.1
-     - 4.0
+     - 2.2
+     - 2.2
+     - 4.1
      - %
      - at most 10
    * - ToT deviation from a straight line, 3 to 100 fC
-     - 1.8
-     - 1.8
-     - 5.0
+     - 1.9
+     - 1.9
+     - 4.8
      - %
      - at most 10 (stretch)
    * - Code at 100 fC
@@ -137,16 +137,16 @@ maximum are over the four corners, and typical is tt.
      - 59 to 101
    * - Code against ToT / 25 ns
      - 0.04
-     - 0.62
-     - 0.62
+     - 0.54
+     - 0.54
      - counts
      - at most 1
    * - Supply rejection, AVDD to OUT at 1 MHz
-     - 23.2
-     - 27.9
-     - 29.0
+     - 33.9
+     - 34.1
+     - 36.6
      - dB
-     - at least 30: unmet
+     - at least 30
    * - False hits, 2 fC threshold, 20 mV clock-edged ripple, 100 periods
      - 0
      - 0
@@ -184,10 +184,10 @@ maximum are over the four corners, and typical is tt.
      - us
      - at most 10
    * - Model ToT at 50 fC against the transistors
-     - 0.18
-     - 0.67
-     - 1.26
-     - %
+     - 1063.3
+     - 1059.8
+     - 1088.3
+     - 1069.6
      - at most 5
 
 The noise figure is an estimate from ngspice's .noise analysis of the channel at its operating
@@ -199,9 +199,9 @@ noise analysis, and its devices are silent in transient.
 Transfer
 --------
 
-The ToT grows by 21.06 ns a femtocoulomb at tt, on a line of 13.7 ns intercept fitted to the
+The ToT grows by 21.04 ns a femtocoulomb at tt, on a line of 13.7 ns intercept fitted to the
 transistor points from 5 to 100 fC (3, 5, 10, 20, 50 and 100 fC from the tot_sweep bench, a run
-of ``make datasheet``); the points lie within 2.1% of it.
+of ``make datasheet``); the points lie within 2.2% of it.
 
 .. image:: datasheet_tot.png
 
@@ -209,7 +209,7 @@ The line in the plot is the model's record (``make linearity``: every 0.1 fC fro
 every 1 fC from 3 to 100 fC, with the model's tt parameters); its residuals are taken against the
 line fitted to the transistors. The model's ToT is a straight line in the charge, so its own
 deviation from a line is zero. Against the transistor points it is within 1% from 20 to 100 fC
-(1.0% short at 50 fC, 0.4% long at 100 fC) and short by 2% at 10 fC, 9% at 5 fC and 13% at
+(0.9% short at 50 fC, 0.4% long at 100 fC) and short by 2% at 10 fC, 9% at 5 fC and 13% at
 3 fC: below the preamplifier's clipping level the transistors' ToT carries the rise of OUT and the
 discriminator's overdrive, which the model's constant delays do not follow. The record gives no
 hit at 2.0 and 2.1 fC (the model's threshold charge is 2.1 fC) and a first hit of 51 ns at
@@ -219,7 +219,8 @@ hit at 2.0 and 2.1 fC (the model's threshold charge is 2.1 fC) and a first hit o
 
 Over mismatch, the ToT at 100 fC at tt has a sigma of 156 ns about a mean of 2136 ns, 7.3% of
 the gain, in 30 samples of the channel bench with the counter (``signoff sim
-signoff/channel.toml channel --corner tt --samples 30``); the samples span 1935 to 2646 ns and
+signoff/channel.toml channel --corner tt --samples 30``, run before C7 was added, which moves
+no operating point); the samples span 1935 to 2646 ns and
 codes 77 to 106. One sample's code, 106, is above the 101 counts that the main row allows at the
 nominal circuit; the main row is not judged over mismatch, and the case stands in the pending
 list. An instance of the model with a seed draws its discharge current with this 7.3% sigma.
@@ -229,11 +230,11 @@ Supply rejection
 
 .. image:: datasheet_psrr.png
 
-The rejection from AVDD to OUT at 1 MHz misses the specification's 30 dB at every corner. An AC
-run that drives each block's supply alone at ss_hot (doc/attempts/psrr.rst) finds the
-preamplifier's own supply dominant, as the small residual of large terms that cancel: the
-folding source and the capacitor that holds its gate to AVDD. The attempts are recorded there,
-and the row stays pending.
+The rejection from AVDD to OUT is 34.1 dB at 1 MHz at tt (the psrr bench, run by ``make
+datasheet``). Most of the supply ripple that reaches OUT enters as current through the folding
+source and its cascode, in phase with AVDD. C7, 55 fF from AVDD to the output sink's filtered
+gate, makes the sink draw a matching current from OUT, which cancels it with about 4 dB of margin
+at every corner; the analysis and the seven attempts are in doc/attempts/psrr.rst.
 
 Counter
 -------
@@ -290,10 +291,10 @@ compares the model with the whole channel on transistors at 50 fC.
      - ff_hot
      - Unit
    * - Charge gain on the return, G
-     - 23.84
-     - 23.59
-     - 19.15
-     - 23.46
+     - 23.81
+     - 23.56
+     - 19.14
+     - 23.44
      - mV/fC
    * - Saturation, V_sat
      - 380
@@ -302,14 +303,14 @@ compares the model with the whole channel on transistors at 50 fC.
      - 379
      - mV
    * - Discharge current, I
-     - 47.16
-     - 46.83
-     - 46.58
-     - 47.79
+     - 47.21
+     - 46.90
+     - 46.64
+     - 47.82
      - nA
    * - Threshold charge, Q_thr
      - 2.103
-     - 2.110
+     - 2.109
      - 2.179
      - 2.045
      - fC
@@ -326,10 +327,10 @@ compares the model with the whole channel on transistors at 50 fC.
      - 8.74
      - mV
    * - Lag of OUT on the return, T_lag
-     - 39.2
-     - 28.7
-     - 58.9
-     - 59.4
+     - 39.3
+     - 29.0
+     - 59.0
+     - 59.1
      - ns
    * - Rise delay, D_rise
      - 10.87
@@ -344,28 +345,28 @@ compares the model with the whole channel on transistors at 50 fC.
      - 9.67
      - ns
    * - Baseline shift after saturation, V_rec
-     - -9.2
-     - -7.2
-     - -9.7
-     - -8.3
+     - -9.1
+     - -7.1
+     - -9.5
+     - -8.4
      - mV
    * - Its time constant, tau_rec
-     - 2.08
-     - 2.61
-     - 1.89
-     - 2.19
+     - 2.10
+     - 2.66
+     - 1.92
+     - 2.18
      - us
    * - Transistor ToT at 50 fC
-     - 1071.7
-     - 1063.0
-     - 1094.0
-     - 1084.2
+     - 1070.0
+     - 1061.4
+     - 1092.2
+     - 1082.7
      - ns
    * - Model ToT at 50 fC
-     - 1064.5
-     - 1061.0
-     - 1089.6
-     - 1070.5
+     - 1063.3
+     - 1059.8
+     - 1088.3
+     - 1069.6
      - ns
 
 The recovery is negative: after a saturating hit OUT overshoots above VBL, which raises the
@@ -387,9 +388,10 @@ discriminator are not drawn.
 Unmet and not built
 -------------------
 
-The supply rejection at 1 MHz is 27.9 dB at tt, 29.0 dB at ss_cold, 23.2 dB at ss_hot and
-26.8 dB at ff_hot, against at least 30 dB; the row stays pending with its attempts recorded.
 At two crossings of the corners outside sign-off (doc/crossings.rst), ss devices at 1.32 V and
 -20 C and ff devices at 1.08 V and 70 C, the holder's settled error exceeds its 5 mV budget
 (-6.4 and 6.7 mV), and at the second the folding source keeps 44 mV above saturation; both wait
-for locked rows. The bias network and the discriminator are simulated from their schematics.
+for locked rows. Over mismatch one of 30 samples gives code 106 at 100 fC (Transfer), above the
+main row's 101 counts; that row is judged at the nominal circuit, and the case waits for a locked
+row too. The bias network and the discriminator are simulated from their schematics, and the
+crossings were run before C7 was added.
