@@ -217,13 +217,12 @@ hit at 2.0 and 2.1 fC (the model's threshold charge is 2.1 fC) and a first hit o
 
 .. image:: datasheet_waveforms.png
 
-Over mismatch, the ToT at 100 fC at tt has a sigma of 156 ns about a mean of 2136 ns, 7.3% of
+Over mismatch, the ToT at 100 fC at tt has a sigma of 86.5 ns about a mean of 2140 ns, 4.0% of
 the gain, in 30 samples of the channel bench with the counter (``signoff sim
-signoff/channel.toml channel --corner tt --samples 30``, run before C7 was added, which moves
-no operating point); the samples span 1935 to 2646 ns and
-codes 77 to 106. One sample's code, 106, is above the 101 counts that the main row allows at the
-nominal circuit; the main row is not judged over mismatch, and the case stands in the pending
-list. An instance of the model with a seed draws its discharge current with this 7.3% sigma.
+signoff/channel.toml channel --corner tt --samples 30``); the samples span 1915 to 2271 ns and
+codes 76 to 91. Most of the spread is the Krummenacher tail current's, from the bias network's
+nanoamp mirror and the pair itself. An instance of the model with a seed draws its discharge
+current with this 4.0% sigma.
 
 Supply rejection
 ----------------
@@ -271,7 +270,7 @@ the charge left by T_lag, rises through the release level V_thr - V_hys, D_fall 
 hit that saturated the preamplifier, the baseline is displaced by V_rec, decaying with tau_rec,
 which moves the threshold for the next hit. A charge during a hit adds to the charge left. With
 ``seed`` set to a non-zero value, an instance draws Q_thr and I from the measured spread (0.11 fC,
-the dispersion row, and 7.3%, the ToT's spread over mismatch below), so that many channels see
+the dispersion row, and 4.0%, the ToT's spread over mismatch below), so that many channels see
 their dispersion.
 
 The model bench (``make sim BENCH=model CORNER=tt``) takes the parameters at each corner from
@@ -391,7 +390,5 @@ Unmet and not built
 At two crossings of the corners outside sign-off (doc/crossings.rst), ss devices at 1.32 V and
 -20 C and ff devices at 1.08 V and 70 C, the holder's settled error exceeds its 5 mV budget
 (-6.4 and 6.7 mV), and at the second the folding source keeps 44 mV above saturation; both wait
-for locked rows. Over mismatch one of 30 samples gives code 106 at 100 fC (Transfer), above the
-main row's 101 counts; that row is judged at the nominal circuit, and the case waits for a locked
-row too. The bias network and the discriminator are simulated from their schematics, and the
+for locked rows. The bias network and the discriminator are simulated from their schematics, and the
 crossings were run before C7 was added.

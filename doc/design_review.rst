@@ -150,6 +150,13 @@ the last column come from the runs listed in the README's table of results.
        damps them below the hysteresis; it costs supply rejection and part of the small-signal
        step, and lowers the ENC estimate. 0.5 pF took the phase margin below 60 degrees.
      - ripple bench, row false_hits
+   * - 20
+     - Over 30 mismatch samples at tt the ToT at 100 fC spreads by 7.3%, and one sample reads
+       code 106, above the main row's 101 counts.
+     - medium
+     - The nanoamp tail's mirrors were small devices in weak inversion. Larger feed, diode and
+       mirrors in the bias network: 4.0%, codes 76 to 91.
+     - channel bench, 30 samples at tt (doc/notes.rst, ToT gain spread over mismatch)
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
 the runs named. Finding 3 needs the ss_cold runs, and finding 7 is not met (25.5 dB at tt);

@@ -358,6 +358,22 @@ current from OUT. No operating point moves; the row gives 34.1 dB at tt, 33.9 at
 at ss_hot and 36.5 at ff_hot on the extracted core (doc/attempts/psrr.rst, Attempt 7). The
 cancellation holds about 4 dB of margin, and each fF of C7 moves OUT by about 1 mV/V at 1 MHz.
 
+ToT gain spread over mismatch
+-----------------------------
+
+In 30 mismatch samples of the channel bench at tt the ToT at 100 fC had a sigma of 156 ns on
+2136 ns (7.3%), and one sample read code 106, above the 101 counts of the main row. The ToT goes
+as the charge over the Krummenacher discharge current, so the spread is that of I_K/2. In 30
+samples of the bias network's block bench the nanoamp tail IB_TAIL spread by 5.0%: the 1 uA
+feed into the nanoamp diode was one 0.5u/4u finger (the kit's 3.9 mV um for the nMOS threshold
+gives 2.8 mV on 2 um^2), and the 100 nA diode and its mirror were 2u/8u each in weak inversion.
+The feedback network alone, with an ideal tail current, adds 2.7% from its pair. The fix is in
+the bias network: the feed takes four fingers at 4 uA into a diode of forty fingers, so the
+nanoamp mirror keeps its ratio, and the 100 nA diode, its mirrors and their cascodes are 4u/16u.
+IB_TAIL then spreads by 2.7%, and the channel's ToT by 86.5 ns about 2140 ns (4.0%), codes 76 to
+91 (``signoff sim signoff/channel.toml channel --corner tt --samples 30``). The larger gates
+slow the bias network's settling at ss_cold from 1.94 to 3.83 us, against 10 us.
+
 Layout traps
 ------------
 

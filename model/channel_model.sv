@@ -15,7 +15,7 @@ module channel_model #(
     parameter real recovery_mv = -9.132,     // baseline shift after a saturating hit
     parameter real recovery_us = 2.104,      // its time constant
     parameter real threshold_sigma_fc = 0.11, // channel-to-channel spread
-    parameter real discharge_sigma_pct = 7.3,
+    parameter real discharge_sigma_pct = 4.0,
     parameter integer seed = 0               // 0: the nominal channel
 ) (
     output logic hit,

@@ -78,18 +78,18 @@ C {lab_pin.sym} 2220 -600 0 0 {name=l44 lab=nbias}
 C {lab_pin.sym} 2260 -570 0 1 {name=l45 lab=AVSS}
 C {lab_pin.sym} 2260 -600 0 1 {name=l46 lab=AVSS}
 T {2 uA into the first pmos diode} 2220 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -800 0 0 {name=Mfeed2casc l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -800 0 0 {name=Mfeed2casc l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -830 0 1 {name=l47 lab=pbias2}
 C {lab_pin.sym} 2780 -800 0 0 {name=l48 lab=ncasc}
 C {lab_pin.sym} 2820 -770 0 1 {name=l49 lab=feed2mid}
 C {lab_pin.sym} 2820 -800 0 1 {name=l50 lab=AVSS}
 T {matches the reference cascode} 2780 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=Mfeed2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=Mfeed2 l=4u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 1 {name=l51 lab=feed2mid}
 C {lab_pin.sym} 2780 -600 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 2820 -570 0 1 {name=l53 lab=AVSS}
 C {lab_pin.sym} 2820 -600 0 1 {name=l54 lab=AVSS}
-T {1 uA into the nanoamp diode} 2780 -545 0 0 0.2 0.2 {}
+T {4 uA into the nanoamp diode; four fingers, since its error reaches the tail} 2780 -545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -600 0 0 {name=Mpcascsink l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 -630 0 1 {name=l55 lab=pcasc}
 C {lab_pin.sym} 3340 -600 0 0 {name=l56 lab=nbias}
@@ -161,13 +161,13 @@ C {lab_pin.sym} 5620 -970 0 1 {name=l99 lab=IB_VCAS}
 C {lab_pin.sym} 5620 -1000 0 1 {name=l100 lab=AVDD}
 T {2u/1u a finger} 5580 -945 0 0 0.2 0.2 {}
 T {nanoamp chain, pmos unit finger 2u/4u at 0.1 uA} 6160 -1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6160 -1200 0 0 {name=Mdiode2 l=4u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6160 -1200 0 0 {name=Mdiode2 l=4u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6180 -1230 0 1 {name=l101 lab=AVDD}
 C {lab_pin.sym} 6140 -1200 0 0 {name=l102 lab=pbias2}
 C {lab_pin.sym} 6180 -1170 0 1 {name=l103 lab=diode2mid}
 C {lab_pin.sym} 6180 -1200 0 1 {name=l104 lab=AVDD}
-T {diode, ten fingers for 1 uA} 6140 -1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6160 -1000 0 0 {name=Mdiode2casc l=2u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode, forty fingers for 4 uA} 6140 -1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6160 -1000 0 0 {name=Mdiode2casc l=2u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6180 -1030 0 1 {name=l105 lab=diode2mid}
 C {lab_pin.sym} 6140 -1000 0 0 {name=l106 lab=pcasc}
 C {lab_pin.sym} 6180 -970 0 1 {name=l107 lab=pbias2}
@@ -197,37 +197,37 @@ C {lab_pin.sym} 7260 -1000 0 0 {name=l122 lab=pcasc}
 C {lab_pin.sym} 7300 -970 0 1 {name=l123 lab=nanocasc}
 C {lab_pin.sym} 7300 -1000 0 1 {name=l124 lab=AVDD}
 T {1u/2u} 7260 -945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -800 0 0 {name=Mnanocascdiode l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -800 0 0 {name=Mnanocascdiode l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7300 -830 0 1 {name=l125 lab=nanocasc}
 C {lab_pin.sym} 7260 -800 0 0 {name=l126 lab=nanocasc}
 C {lab_pin.sym} 7300 -770 0 1 {name=l127 lab=nanobias}
 C {lab_pin.sym} 7300 -800 0 1 {name=l128 lab=AVSS}
 T {stacked diode: cascode gate one vgs up} 7260 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -600 0 0 {name=Mnanodiode l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -600 0 0 {name=Mnanodiode l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7300 -630 0 1 {name=l129 lab=nanobias}
 C {lab_pin.sym} 7260 -600 0 0 {name=l130 lab=nanobias}
 C {lab_pin.sym} 7300 -570 0 1 {name=l131 lab=AVSS}
 C {lab_pin.sym} 7300 -600 0 1 {name=l132 lab=AVSS}
-T {100 nA diode, long for matching} 7260 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7840 -800 0 0 {name=Mtailcasc l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {100 nA diode, 4u/16u for matching} 7260 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7840 -800 0 0 {name=Mtailcasc l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7860 -830 0 1 {name=l133 lab=IB_TAIL}
 C {lab_pin.sym} 7820 -800 0 0 {name=l134 lab=nanocasc}
 C {lab_pin.sym} 7860 -770 0 1 {name=l135 lab=tailmid}
 C {lab_pin.sym} 7860 -800 0 1 {name=l136 lab=AVSS}
 T {keeps tailmid at the diode voltage} 7820 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7840 -600 0 0 {name=Mtail l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7840 -600 0 0 {name=Mtail l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7860 -630 0 1 {name=l137 lab=tailmid}
 C {lab_pin.sym} 7820 -600 0 0 {name=l138 lab=nanobias}
 C {lab_pin.sym} 7860 -570 0 1 {name=l139 lab=AVSS}
 C {lab_pin.sym} 7860 -600 0 1 {name=l140 lab=AVSS}
 T {1:1, 100 nA} 7820 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -800 0 0 {name=Mholdcasc l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -800 0 0 {name=Mholdcasc l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8420 -830 0 1 {name=l141 lab=IB_HOLD}
 C {lab_pin.sym} 8380 -800 0 0 {name=l142 lab=nanocasc}
 C {lab_pin.sym} 8420 -770 0 1 {name=l143 lab=holdmid}
 C {lab_pin.sym} 8420 -800 0 1 {name=l144 lab=AVSS}
 T {keeps holdmid at the diode voltage} 8380 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -600 0 0 {name=Mhold l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8400 -600 0 0 {name=Mhold l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8420 -630 0 1 {name=l145 lab=holdmid}
 C {lab_pin.sym} 8380 -600 0 0 {name=l146 lab=nanobias}
 C {lab_pin.sym} 8420 -570 0 1 {name=l147 lab=AVSS}
