@@ -69,7 +69,7 @@ margins: netlists
 crossings: netlists
 	@mkdir -p build/design
 	for bench in $(CROSSING_BENCHES) ; do \
-	  signoff sim $(DESIGN) $$bench --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) | tee build/design/$$bench.log ; \
+	  signoff sim $(DESIGN) $$bench --schematic --corner $(subst $(space),$(comma),$(CROSSINGS)) | tee build/design/crossings_$$bench.log ; \
 	done
 
 # the channel core's starting guesses, from the ss_cold operating point of the drawn core; rerun

@@ -43,10 +43,11 @@ margins of the signal path run there on the schematic, from ``design/channel.tom
 The figures below come from ``make crossings`` (``signoff sim design/channel.toml BENCH
 --schematic --corner ss_cold_high,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs`` for the benches
 margins, block_bias, block_holder and block_disc) and ``make margins`` for the four signed-off
-corners, on the schematic of commit "Discriminator: 0.5 pF load on OUT against the clock-edged
-ripple, wider tail; margins read with the discriminator fired; nominal 2 fC setting 0.346 V".
-The discriminator's row was rerun on the next commit, which sets that load to 0.2 pF; the
-margins are DC figures and do not depend on it.
+corners, on the schematic of commit "Bias network: larger nanoamp feed, diode and mirrors; ToT
+spread over mismatch from 7.3% to 4.0%, all 30 samples within the main row". ``make margins``
+overwrote the crossings' margins log in that run, so those margins come from the same command run
+again for the margins bench alone; the crossings now keep logs of their own
+(build/design/crossings_*).
 
 Saturation margins
 ------------------
@@ -75,11 +76,11 @@ more than 50 mV everywhere.
      - 72.7 (folded cascode)
    * - ss_cold
      - 148.7
-     - 197.4
+     - 197.3
      - 91.3
-     - 150.4
-     - 76.2
-     - 74.4 (folded cascode)
+     - 150.5
+     - 77.2
+     - 76.3 (folded cascode)
    * - ss_hot
      - 173.2
      - 157.3
@@ -89,7 +90,7 @@ more than 50 mV everywhere.
      - 57.4
    * - ff_hot
      - 158.2
-     - 145.3
+     - 145.2
      - 56.7
      - 332.9
      - 425.5
@@ -99,8 +100,8 @@ more than 50 mV everywhere.
      - 196.7
      - 109.3
      - 373.4
-     - 314.0
-     - 75.0 (folded cascode)
+     - 314.8
+     - 76.3 (folded cascode)
    * - ff_hot_low
      - 157.7
      - 145.8
@@ -114,13 +115,13 @@ more than 50 mV everywhere.
      - 79.3
      - 423.3
      - 409.6
-     - 53.7 (folded cascode)
+     - 53.6 (folded cascode)
    * - ss_cold_bcs
      - 114.8
-     - 231.7
+     - 231.6
      - 57.7
-     - 184.8
-     - 76.5
+     - 184.9
+     - 77.5
      - 57.7
    * - ff_hot_wcs
      - 192.3
@@ -158,7 +159,7 @@ Block benches
      - Hysteresis (mV)
      - Delay at 10 mV (ns)
    * - ss_cold_high
-     - 0.97
+     - 3.99
      - 73.1
      - -0.14
      - 3.20
@@ -166,7 +167,7 @@ Block benches
      - 6.9
      - 7.0
    * - ff_hot_low
-     - 0.85
+     - 3.73
      - 83.3
      - -1.60
      - 0.92
@@ -174,7 +175,7 @@ Block benches
      - 8.8
      - 7.4
    * - ff_cold
-     - 0.78
+     - 3.53
      - 71.9
      - 0.69
      - 1.03
@@ -182,7 +183,7 @@ Block benches
      - 7.4
      - 6.9
    * - ss_cold_bcs
-     - 0.99
+     - 4.05
      - 71.6
      - -0.14
      - 1.75
@@ -190,7 +191,7 @@ Block benches
      - 7.0
      - 7.0
    * - ff_hot_wcs
-     - 0.83
+     - 3.68
      - 84.1
      - -1.59
      - 1.38
@@ -198,7 +199,7 @@ Block benches
      - 8.7
      - 7.5
 
-Every bias branch settles within 1 us, and the discriminator's delay stays under the 10 ns
+Every bias branch settles within 4.1 us, and the discriminator's delay stays under the 10 ns
 budget. The holder's ready error, OUT against VBL 55 us after power-up in its block bench,
 misses the 5 mV budget at ss_cold_high and ff_hot_low (0.6 mV at tt in the same bench). The
 preset is set by the replica and its trim finger; which of their mismatches against the sink

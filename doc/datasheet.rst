@@ -89,11 +89,12 @@ from a 10 uA source with 10 MOhm beside it.
 Electrical characteristics
 --------------------------
 
-The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit
-"Preamplifier: 55 fF from AVDD to the output sink's gate cancels the folding source's ripple current; psrr met at every corner". The preamplifier, the feedback network and the holder are simulated from their
-extracted layouts (capacitance only), the bias network and the discriminator from their
-schematics; the model rows come from the model bench, which runs the same blocks. Minimum and
-maximum are over the four corners, and typical is tt.
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit "Bias
+network: larger nanoamp feed, diode and mirrors; ToT spread over mismatch from 7.3% to 4.0%, all
+30 samples within the main row". The preamplifier, the feedback network and the holder are
+simulated from their extracted layouts (capacitance only), the bias network and the discriminator
+from their schematics; the model rows come from the model bench, which runs the same blocks.
+Minimum and maximum are over the four corners, and typical is tt.
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +109,13 @@ maximum are over the four corners, and typical is tt.
    * - ENC with the 10 pF strip (a .noise estimate)
      - 641
      - 723
-     - 812
+     - 811
      - e- rms
      - at most 1500
    * - ToT at 100 fC
      - 2.102
      - 2.115
-     - 2.160
+     - 2.159
      - us
      - 1.5 to 2.5
    * - ToT deviation from a straight line, 5 to 100 fC
@@ -136,15 +137,15 @@ maximum are over the four corners, and typical is tt.
      - counts
      - 59 to 101
    * - Code against ToT / 25 ns
-     - 0.04
-     - 0.54
-     - 0.54
+     - 0.05
+     - 0.57
+     - 0.57
      - counts
      - at most 1
    * - Supply rejection, AVDD to OUT at 1 MHz
      - 33.9
-     - 34.1
-     - 36.6
+     - 33.9
+     - 36.3
      - dB
      - at least 30
    * - False hits, 2 fC threshold, 20 mV clock-edged ripple, 100 periods
@@ -155,13 +156,13 @@ maximum are over the four corners, and typical is tt.
      - 0
    * - Threshold dispersion before trim, sigma of 30 mismatch samples at tt
      -
-     - 0.110
+     - 0.098
      -
      - fC
      - at most 0.3
    * - Power at 1.2 V and 27 C
      -
-     - 446
+     - 450
      -
      - uW
      - at most 800
@@ -178,16 +179,16 @@ maximum are over the four corners, and typical is tt.
      - deg
      - at least 45
    * - Bias start-up to 2% of every branch current
-     - 0.53
-     - 1.17
-     - 1.97
+     - 3.33
+     - 3.61
+     - 4.05
      - us
      - at most 10
    * - Model ToT at 50 fC against the transistors
-     - 1063.3
-     - 1059.8
-     - 1088.3
-     - 1069.6
+     - 0.15
+     - 0.63
+     - 1.22
+     - %
      - at most 5
 
 The noise figure is an estimate from ngspice's .noise analysis of the channel at its operating
@@ -229,7 +230,7 @@ Supply rejection
 
 .. image:: datasheet_psrr.png
 
-The rejection from AVDD to OUT is 34.1 dB at 1 MHz at tt (the psrr bench, run by ``make
+The rejection from AVDD to OUT is 33.9 dB at 1 MHz at tt (the psrr bench, run by ``make
 datasheet``). Most of the supply ripple that reaches OUT enters as current through the folding
 source and its cascode, in phase with AVDD. C7, 55 fF from AVDD to the output sink's filtered
 gate, makes the sink draw a matching current from OUT, which cancels it with about 4 dB of margin
@@ -269,7 +270,7 @@ min(G q, V_sat); HIT rises D_rise after a charge that exceeds Q_thr, and falls w
 the charge left by T_lag, rises through the release level V_thr - V_hys, D_fall later. After a
 hit that saturated the preamplifier, the baseline is displaced by V_rec, decaying with tau_rec,
 which moves the threshold for the next hit. A charge during a hit adds to the charge left. With
-``seed`` set to a non-zero value, an instance draws Q_thr and I from the measured spread (0.11 fC,
+``seed`` set to a non-zero value, an instance draws Q_thr and I from the measured spread (0.098 fC,
 the dispersion row, and 4.0%, the ToT's spread over mismatch below), so that many channels see
 their dispersion.
 
@@ -302,14 +303,14 @@ compares the model with the whole channel on transistors at 50 fC.
      - 379
      - mV
    * - Discharge current, I
-     - 47.21
-     - 46.90
-     - 46.64
-     - 47.82
+     - 47.20
+     - 46.94
+     - 46.66
+     - 47.81
      - nA
    * - Threshold charge, Q_thr
-     - 2.103
-     - 2.109
+     - 2.102
+     - 2.110
      - 2.179
      - 2.045
      - fC
@@ -356,16 +357,16 @@ compares the model with the whole channel on transistors at 50 fC.
      - 2.18
      - us
    * - Transistor ToT at 50 fC
-     - 1070.0
-     - 1061.4
-     - 1092.2
-     - 1082.7
+     - 1070.3
+     - 1060.5
+     - 1091.8
+     - 1082.9
      - ns
    * - Model ToT at 50 fC
-     - 1063.3
-     - 1059.8
-     - 1088.3
-     - 1069.6
+     - 1063.6
+     - 1058.9
+     - 1087.8
+     - 1069.7
      - ns
 
 The recovery is negative: after a saturating hit OUT overshoots above VBL, which raises the
@@ -390,5 +391,4 @@ Unmet and not built
 At two crossings of the corners outside sign-off (doc/crossings.rst), ss devices at 1.32 V and
 -20 C and ff devices at 1.08 V and 70 C, the holder's settled error exceeds its 5 mV budget
 (-6.4 and 6.7 mV), and at the second the folding source keeps 44 mV above saturation; both wait
-for locked rows. The bias network and the discriminator are simulated from their schematics, and the
-crossings were run before C7 was added.
+for locked rows. The bias network and the discriminator are simulated from their schematics.

@@ -5,16 +5,16 @@
 module channel_model #(
     parameter real gain_mv_per_fc = 23.81,   // OUT step per charge left, on the return
     parameter real saturation_mv = 379.8,    // largest OUT step
-    parameter real discharge_na = 47.21,     // constant discharge of the feedback
-    parameter real threshold_fc = 2.103,     // smallest charge that fires, at the nominal VTHR
+    parameter real discharge_na = 47.20,     // constant discharge of the feedback
+    parameter real threshold_fc = 2.102,     // smallest charge that fires, at the nominal VTHR
     parameter real threshold_mv = 45.22,     // the discriminator's level, below the baseline
     parameter real hysteresis_mv = 7.871,    // discriminator, referred to OUT
-    parameter real return_lag_ns = 39.26,    // OUT behind the charge left, on the return
+    parameter real return_lag_ns = 39.27,    // OUT behind the charge left, on the return
     parameter real delay_rise_ns = 10.87,    // charge arrival to HIT high
     parameter real delay_fall_ns = 9.081,    // trailing level to HIT low
     parameter real recovery_mv = -9.132,     // baseline shift after a saturating hit
     parameter real recovery_us = 2.104,      // its time constant
-    parameter real threshold_sigma_fc = 0.11, // channel-to-channel spread
+    parameter real threshold_sigma_fc = 0.098, // channel-to-channel spread
     parameter real discharge_sigma_pct = 4.0,
     parameter integer seed = 0               // 0: the nominal channel
 ) (

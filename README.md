@@ -29,31 +29,30 @@ turns the ToT into a code and runs beside the transistors through ngspice's d_co
 
 ## Results
 
-The figures are from the sign-off run of `.ci/run` on a clean clone of commit "Preamplifier:
-55 fF from AVDD to the output sink's gate cancels the folding source's ripple current; psrr met at
-every corner", at the
-four corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ss_hot: 1.08 V, 70 C; ff_hot: 1.32 V,
-70 C). The preamplifier, the feedback network and the holder are simulated from their
-extracted layouts (capacitance only), the bias network and the discriminator from their
-schematics; signoff labels each row "on the schematic" because two blocks are not drawn.
-`make sim BENCH=name CORNER=corner` reruns one bench at one corner, and `signoff/pending`
+The figures are from the sign-off run of `.ci/run` on a clean clone of commit "Bias network:
+larger nanoamp feed, diode and mirrors; ToT spread over mismatch from 7.3% to 4.0%, all 30 samples
+within the main row", at the four corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ss_hot: 1.08
+V, 70 C; ff_hot: 1.32 V, 70 C). The preamplifier, the feedback network and the holder are
+simulated from their extracted layouts (capacitance only), the bias network and the discriminator
+from their schematics; signoff labels each row "on the schematic" because two blocks are not
+drawn. `make sim BENCH=name CORNER=corner` reruns one bench at one corner, and `signoff/pending`
 lists every row that is unmet or unbuilt.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| enc (a .noise estimate) | noise | at most 1500 e- | 723 | 641 | 766 | 812 |
+| enc (a .noise estimate) | noise | at most 1500 e- | 723 | 641 | 766 | 811 |
 | linearity, 5 to 100 fC | tot_sweep | at most 10% | 2.2 | 4.1 | 2.6 | 2.3 |
 | linearity_3fc (stretch) | tot_sweep | at most 10% | 1.9 | 4.4 | 2.7 | 4.8 |
-| tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.115 | 2.126 | 2.160 | 2.102 |
-| psrr at 1 MHz | psrr | at least 30 dB | 34.1 | 33.9 | 36.6 | 36.5 |
+| tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.115 | 2.124 | 2.159 | 2.102 |
+| psrr at 1 MHz | psrr | at least 30 dB | 33.9 | 33.9 | 36.3 | 36.1 |
 | false_hits | ripple | 0 | 0 | 0 | 0 | 0 |
-| dispersion (30 samples) | threshold | sigma at most 0.3 fC | 0.110 fC | | | |
-| power | power | at most 800 uW | 446 uW | | | |
+| dispersion (30 samples) | threshold | sigma at most 0.3 fC | 0.098 fC | | | |
+| power | power | at most 800 uW | 450 uW | | | |
 | main (code at 100 fC) | channel | 59 to 101 counts | 84 | 85 | 86 | 84 |
-| counter (code against ToT / 25 ns) | channel | at most 1 count | 0.54 | 0.05 | 0.22 | 0.04 |
+| counter (code against ToT / 25 ns) | channel | at most 1 count | 0.57 | 0.13 | 0.19 | 0.05 |
 | preamp_pm | stability | at least 60 deg | 70.7 | 71.5 | 72.5 | 69.7 |
 | holder_pm | stability | at least 45 deg | 72.3 | 72.0 | 74.0 | 80.3 |
-| startup (bias settling) | startup | at most 10 us | 1.17 | 1.94 | 1.97 | 0.53 |
+| startup (bias settling) | startup | at most 10 us | 3.61 | 3.83 | 4.05 | 3.33 |
 | model (ToT at 50 fC against the transistors) | model | at most 5% | 0.63 | 0.15 | 0.36 | 1.22 |
 | logic_bench (failures in 294 cases) | counter_tb | 0 | 0 | | | |
 | slack_setup (slow and fast libraries, 5% derate) | counter_flow | at least 0 ns | 3.67 | | | |
