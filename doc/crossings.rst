@@ -163,7 +163,7 @@ Block benches
      - 73.1
      - -0.14
      - 3.20
-     - -6.4
+     - 0.5
      - 6.9
      - 7.0
    * - ff_hot_low
@@ -171,7 +171,7 @@ Block benches
      - 83.3
      - -1.60
      - 0.92
-     - 6.7
+     - 0.7
      - 8.8
      - 7.4
    * - ff_cold
@@ -179,7 +179,7 @@ Block benches
      - 71.9
      - 0.69
      - 1.03
-     - -2.3
+     - 0.8
      - 7.4
      - 6.9
    * - ss_cold_bcs
@@ -187,7 +187,7 @@ Block benches
      - 71.6
      - -0.14
      - 1.75
-     - 0.6
+     - 0.5
      - 7.0
      - 7.0
    * - ff_hot_wcs
@@ -195,19 +195,23 @@ Block benches
      - 84.1
      - -1.59
      - 1.38
-     - 0.5
+     - 0.8
      - 8.7
      - 7.5
 
 Every bias branch settles within 4.1 us, and the discriminator's delay stays under the 10 ns
-budget. The holder's ready error, OUT against VBL 55 us after power-up in its block bench,
-misses the 5 mV budget at ss_cold_high and ff_hot_low (0.6 mV at tt in the same bench). The
-preset is set by the replica and its trim finger; which of their mismatches against the sink
-carries the error there was not separated.
+budget. The holder's ready error is OUT against VBL 55 us after power-up in its block bench,
+against the 5 mV budget; it is 0.5 mV at tt in the same bench.
 
-Open cases
-----------
+The holder bench first held the sink's drain, which is IN, at a level chosen by the supply:
+0.36 V below 1.14 V and 0.19 V above 1.26 V. At the crossings that puts the slow devices' sink at
+the fast devices' input level and the reverse (the channel's IN is 0.362 V at ss_cold_high and
+0.192 V at ff_hot_low in the margins bench), and the bench gave ready errors of -6.4 and 6.7 mV
+there. The drain now stands on a copy of the input device carrying its 240 uA (0.357 and
+0.198 V at those crossings), and the errors are those in the table.
 
-Each miss stands in ``signoff/pending`` under a key without a colon, so that it can become a
-locked row: ``crossing_ss_cold_high`` (holder ready error) and ``crossing_ff_hot_low`` (folding
-source 44 mV, holder ready error).
+Open case
+---------
+
+The miss stands in ``signoff/pending`` under a key without a colon, so that it can become a
+locked row: ``crossing_ff_hot_low`` (folding source 44 mV above saturation).

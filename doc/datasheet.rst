@@ -388,7 +388,6 @@ discriminator are not drawn.
 Unmet and not built
 -------------------
 
-At two crossings of the corners outside sign-off (doc/crossings.rst), ss devices at 1.32 V and
--20 C and ff devices at 1.08 V and 70 C, the holder's settled error exceeds its 5 mV budget
-(-6.4 and 6.7 mV), and at the second the folding source keeps 44 mV above saturation; both wait
-for locked rows. The bias network and the discriminator are simulated from their schematics.
+At one crossing of the corners outside sign-off (doc/crossings.rst), fast devices at 1.08 V and
+70 C, the folding source keeps 44 mV above saturation against the design's 50 mV; it waits for a
+locked row. The bias network and the discriminator are simulated from their schematics.

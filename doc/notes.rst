@@ -374,6 +374,18 @@ IB_TAIL then spreads by 2.7%, and the channel's ToT by 86.5 ns about 2140 ns (4.
 91 (``signoff sim signoff/channel.toml channel --corner tt --samples 30``). The larger gates
 slow the bias network's settling at ss_cold from 1.94 to 3.83 us, against 10 us.
 
+Holder ready error at the crossings from its bench
+--------------------------------------------------
+
+The holder's block bench gave ready errors of -6.4 mV at ss_cold_high and 6.7 mV at ff_hot_low
+against the 5 mV budget, and under 1 mV at the signed-off corners. The bench held the sink's
+drain, IN, at a level chosen by the supply, which at the four corners also names the process;
+at the crossings it gave the slow sink the fast input level and the reverse, so the sink and
+the replica that presets it stood at different drain voltages. The drain now sits on a copy of
+the input device at its 240 uA, which follows process and temperature (0.275 V at tt against
+0.276 V in the channel), and the ready error is at most 0.8 mV at all nine corners and crossings
+(``signoff sim design/channel.toml block_holder --schematic --corner ...``).
+
 Layout traps
 ------------
 

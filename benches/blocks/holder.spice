@@ -12,11 +12,12 @@ vvbl vblsource 0 0.38
 rvbl vblsource vbl 1k
 .ic v(hold)=0
 
-* sink at IN, loop broken here for ac; its drain is the preamplifier input, 0.276 V at tt,
-* 0.36 V at ss_cold and 0.19 V at ff_hot, told apart here by the supply
-.param sinkdrain = {vdd < 1.14 ? 0.36 : vdd > 1.26 ? 0.19 : 0.276}
+* sink at IN, loop broken here for ac; its drain is the preamplifier input, held by a copy of
+* the input device at its 240 uA, so that it follows process and temperature, not the supply
 vloop sinkgate hold dc 0 ac 1
-vin sinkdrain 0 {sinkdrain}
+vin sinkdrain inlevel 0
+iinput 0 inlevel 240u
+xinput inlevel inlevel 0 0 sg13_lv_nmos w=300u l=0.35u ng=30
 xsink sinkdrain sinkgate 0 0 sg13_lv_nmos w=0.5u l=4u ng=1
 
 * preamplifier and pair: 1 / 0.74 uS, pole of Cf, 5 nA leakage, clipping at the rails
@@ -101,13 +102,14 @@ echo "drive_sag_pct = $&drive_sag_pct"
 
 * preset from power-up; the holder keeps it until its release node has run down, then holds
 * alone; OUT held 100 mV below VBL from 8 ms
-save v(hold) v(out) v(vbl) v(ibrepl) v(xholder.release)
+save v(hold) v(out) v(vbl) v(ibrepl) v(xholder.release) v(inlevel)
 tran 0.5u 8.1m
 meas tran preset_v find v(hold) at = 4.95u
 let preset_reached = preset_v - 1m
 meas tran preset_s when v(hold) = preset_reached rise = 1
 let preset_us = 1e6 * preset_s
 echo "preset_us = $&preset_us"
+meas tran in_level find v(inlevel) at = 55u
 meas tran out_ready find v(out) at = 55u
 meas tran vbl_ready find v(vbl) at = 55u
 let ready_error_mv = 1000 * (out_ready - vbl_ready)
