@@ -142,7 +142,16 @@ over their n-well it converges.
 The folding source keeps 44 mV at ff_hot_low, the one margin under 50 mV. Its window with the
 folding cascode is set by the cascode-gate branch (a diode and 47 um of rppd): at ss_hot the
 cascode keeps 57 mV, so a shift of the branch that gave the source 6 mV more at ff_hot_low
-would leave the cascode near 51 mV at ss_hot. It is not mended.
+would leave the cascode near 51 mV at ss_hot. The source's drain voltage is the diode's Vsg
+plus 10 uA across R1 less the cascode's Vsg, and R1's 0.24 V moves with the rppd corner by
++-10%: 0.260 V at ss_hot with wcs resistors, 0.223 V at ff_hot_low with bcs, while the
+source's Vdsat is 0.200 and 0.196 V there. One attempt, recorded in doc/notes.rst (Folding
+source at ff_hot_low), set the level by the diode's overdrive instead: 40 uA from IB_CASC and
+2 um of rppd. Every margin then held at least 53.6 mV at the nine corners and crossings, but the
+supply rejection of the extracted core fell to 24.5 dB at ss_hot, and the change was taken back.
+A second attempt lengthened R1 to 48.55 um: 49.9 mV for the source at ff_hot_low and 51.1 mV for
+the cascode at ss_hot, within 1 mV of the target on both sides, so it was taken back too. The
+case stays open.
 
 Block benches
 -------------

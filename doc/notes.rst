@@ -386,6 +386,28 @@ the input device at its 240 uA, which follows process and temperature (0.275 V a
 0.276 V in the channel), and the ready error is at most 0.8 mV at all nine corners and crossings
 (``signoff sim design/channel.toml block_holder --schematic --corner ...``).
 
+Folding source at ff_hot_low
+----------------------------
+
+At the crossing of fast devices, 70 C and 1.08 V the folding source keeps 44 mV above
+saturation against the 50 mV that every signal-path device is to keep (doc/crossings.rst). Its
+drain sits one cascode-bias diode and R1 below AVDD, less the cascode's Vsg, and R1 (47 um of
+rppd at 10 uA) drops 0.260 V with wcs resistors and 0.223 V with bcs, while the source's Vdsat is
+0.200 V at ss_hot and 0.196 V at ff_hot_low. The slow corners take wcs resistors and the fast ones
+bcs, so the resistor's spread works against the window at 1.08 V, where the folding cascode
+keeps 57 mV at ss_hot. The first attempt set the level by the diode's overdrive: IB_CASC at
+40 uA into the same diode and R1 at 2 um. The margins bench then gave at least 53.6 mV for every
+device at the four corners and five crossings (folding source 61.2 mV at ff_hot_low, folding
+cascode 65.1 mV at ss_hot), and the preamplifier's own configuration passed with its bench's
+cascode-gate current raised to match. The supply rejection of the extracted core fell to
+24.5 dB at ss_hot (36.4 tt, 32.8 ss_cold, 39.5 ff_hot); with C7 at 7 um square it gave 27.9 dB at
+ss_hot. The folding branch's ripple current no longer matched C7's at ss_hot alone, and the cause
+was not found; the attempt was taken back. The second attempt kept the branch and lengthened
+R1: at 48.3 um the margins bench gave 49.0 mV for the source at ff_hot_low and 52.1 mV for the
+cascode at ss_hot, and at 48.55 um 49.9 and 51.1 mV. The two margins share about 101 mV at
+1.08 V, so a longer R1 leaves both within 1 mV of the target at best; it was taken back too, and
+the case stays in the pending list.
+
 Layout traps
 ------------
 
