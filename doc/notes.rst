@@ -401,7 +401,8 @@ device at the four corners and five crossings (folding source 61.2 mV at ff_hot_
 cascode 65.1 mV at ss_hot), and the preamplifier's own configuration passed with its bench's
 cascode-gate current raised to match. The supply rejection of the extracted core fell to
 24.5 dB at ss_hot (36.4 tt, 32.8 ss_cold, 39.5 ff_hot); with C7 at 7 um square it gave 27.9 dB at
-ss_hot. The folding branch's ripple current no longer matched C7's at ss_hot alone, and the cause
+ss_hot. That layout matched in LVS but broke a TopMetal1 spacing rule, and at 5 um C7 broke DRC
+and LVS both, since its landing is drawn for 6 um; the figures of the 5 um run are void. The folding branch's ripple current no longer matched C7's at ss_hot alone, and the cause
 was not found; the attempt was taken back. The second attempt kept the branch and lengthened
 R1: at 48.3 um the margins bench gave 49.0 mV for the source at ff_hot_low and 52.1 mV for the
 cascode at ss_hot, and at 48.55 um 49.9 and 51.1 mV. The two margins share about 101 mV at

@@ -24,6 +24,7 @@ set filter_sink 26
 set filter_cascn 36
 set filter_cascp 26
 set feedback_cap 4.2
+# C7's landing and bridge below are drawn for 6 um; at 5 or 7 um they break DRC
 set cancel_cap 6
 
 proc coord {value} { return [format %.3fum $value] }
