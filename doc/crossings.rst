@@ -217,7 +217,10 @@ The holder bench first held the sink's drain, which is IN, at a level chosen by 
 the fast devices' input level and the reverse (the channel's IN is 0.362 V at ss_cold_high and
 0.192 V at ff_hot_low in the margins bench), and the bench gave ready errors of -6.4 and 6.7 mV
 there. The drain now stands on a copy of the input device carrying its 240 uA (0.357 and
-0.198 V at those crossings), and the errors are those in the table.
+0.198 V at those crossings). The table's ready errors, and the 0.5 mV at tt, come from that
+bench on commit "Holder bench: the sink's drain on a copy of the input device, not a level
+chosen by the supply; the crossings' ready errors were the bench's", run at the four corners and
+the five crossings with ``signoff sim design/channel.toml block_holder --schematic``.
 
 Open case
 ---------
