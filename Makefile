@@ -58,7 +58,7 @@ sim: netlists rtl
 # schematic-only runs outside CI; their figures are recorded in doc/crossings.rst
 DESIGN := design/channel.toml
 CROSSINGS := ss_cold_high ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := margins block_bias block_holder block_disc
+CROSSING_BENCHES := margins psrr block_bias block_holder block_disc
 comma := ,
 space := $(empty) $(empty)
 
