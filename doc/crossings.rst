@@ -153,6 +153,35 @@ A second attempt lengthened R1 to 48.55 um: 49.9 mV for the source at ff_hot_low
 the cascode at ss_hot, within 1 mV of the target on both sides, so it was taken back too. The
 case stays open.
 
+Supply rejection
+----------------
+
+The psrr bench at the crossings, on the schematic, from ``signoff sim design/channel.toml psrr
+--schematic --corner ss_cold_high,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs`` (the psrr step of
+``make crossings``) on commit "Supply rejection at both ends of the supply and temperature
+ranges: psrr_range row at every corner, psrr in the crossing runs; it misses at ss, 1.32 V, 70 C
+and stays pending". The schematic reads 1.5 to 2 dB below the extracted core here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rejection at 1 MHz (dB)
+   * - ss_cold_high
+     - 29.1
+   * - ff_hot_low
+     - 44.0
+   * - ff_cold
+     - 32.0
+   * - ss_cold_bcs
+     - 37.2
+   * - ff_hot_wcs
+     - 27.2
+
+Two crossings miss the specification's 30 dB, both at 1.32 V: slow devices cold, and fast
+devices against wcs passives. They stand in ``signoff/pending`` as ``crossing_psrr``; the cause
+is that of the row psrr_range (Design notes, Supply rejection at the ends of the supply range).
+
 Block benches
 -------------
 
@@ -222,8 +251,9 @@ bench on commit "Holder bench: the sink's drain on a copy of the input device, n
 chosen by the supply; the crossings' ready errors were the bench's", run at the four corners and
 the five crossings with ``signoff sim design/channel.toml block_holder --schematic``.
 
-Open case
----------
+Open cases
+----------
 
-The miss stands in ``signoff/pending`` under a key without a colon, so that it can become a
-locked row: ``crossing_ff_hot_low`` (folding source 44 mV above saturation).
+The misses stand in ``signoff/pending`` under keys without a colon, so that they can become
+locked rows: ``crossing_ff_hot_low`` (folding source 44 mV above saturation) and ``crossing_psrr``
+(supply rejection at ss_cold_high and ff_hot_wcs).

@@ -148,6 +148,13 @@ Minimum and maximum are over the four corners, and typical is tt.
      - 36.3
      - dB
      - at least 30
+   * - Supply rejection at 1 MHz, lowest over 1.08 and 1.32 V and -20 and 70 C (see Supply
+       rejection)
+     - 28.99
+     - 31.1
+     - 34.9
+     - dB
+     - at least 30, unmet
    * - False hits, 2 fC threshold, 20 mV clock-edged ripple, 100 periods
      - 0
      - 0
@@ -233,8 +240,22 @@ Supply rejection
 The rejection from AVDD to OUT is 33.9 dB at 1 MHz at tt (the psrr bench, run by ``make
 datasheet``). Most of the supply ripple that reaches OUT enters as current through the folding
 source and its cascode, in phase with AVDD. C7, 55 fF from AVDD to the output sink's filtered
-gate, makes the sink draw a matching current from OUT, which cancels it with about 4 dB of margin
-at every corner; the analysis and the seven attempts are in doc/attempts/psrr.rst.
+gate, makes the sink draw a fixed current from OUT that cancels it at the four sign-off corners.
+The folding source's current falls as the supply rises, because the cascode then has more Vds and
+more gain, so the cancellation does not hold over the whole supply range.
+
+The specification's 30 dB is not met with slow devices above about 1.25 V when hot, nor with fast
+devices against wcs passives at 1.32 V. At 70 C with slow devices and wcs passives the rejection is
+30.96 dB at 1.2 V, 30.12 dB at 1.24 V, 29.78 dB at 1.26 V and 28.99 dB at 1.32 V; at -20 C and
+1.32 V it is 30.94 dB. Fast devices with wcs passives give 28.91 dB at 1.32 V and 70 C and
+30.7 dB at 1.32 V and -20 C. Typical devices keep 31.1 dB or more everywhere in the ranges, and
+every case at 1.08 V keeps 31.6 dB or more. These are the extracted core's figures from
+``signoff sim signoff/channel.toml psrr`` (the row psrr_range, and a supply sweep with ``--at``)
+on commit "Supply rejection at both ends of the supply and temperature ranges: psrr_range row at
+every corner, psrr in the crossing runs; it misses at ss, 1.32 V, 70 C and stays pending"; the
+cases with passives crossed against the devices come from scratch copies of that deck with the
+passives' corner changed. The row stands in ``signoff/pending``, and the design notes (Supply
+rejection at the ends of the supply range) give the cause and the three attempts.
 
 Counter
 -------
@@ -390,4 +411,6 @@ Unmet and not built
 
 At one crossing of the corners outside sign-off (doc/crossings.rst), fast devices at 1.08 V and
 70 C, the folding source keeps 44 mV above saturation against the design's 50 mV; it waits for a
-locked row. The bias network and the discriminator are simulated from their schematics.
+locked row. Supply rejection at 1 MHz falls below 30 dB at the high end of the supply range
+(see Supply rejection); the project's row psrr_range stands unmet. The bias network and the
+discriminator are simulated from their schematics.

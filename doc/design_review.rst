@@ -157,6 +157,12 @@ the last column come from the runs listed in the README's table of results.
      - The nanoamp tail's mirrors were small devices in weak inversion. Larger feed, diode and
        mirrors in the bias network: 4.0%, codes 76 to 91.
      - channel bench, 30 samples at tt (doc/notes.rst, ToT gain spread over mismatch)
+   * - 21
+     - Supply rejection 28.99 dB at ss, 1.32 V, 70 C; C7's fixed cancellation fits one supply.
+     - high
+     - Pending after three attempts (Design notes, Supply rejection at the ends of the supply
+       range).
+     - psrr bench, row psrr_range
 
 At the time of writing, the typical corner shows findings 1, 2, 4, 5, 6, 8, 9, 10, 11 and 12 in
 the runs named. Finding 3 needs the ss_cold runs, and finding 7 is not met (25.5 dB at tt);

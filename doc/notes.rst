@@ -442,3 +442,59 @@ Layout traps
   and Magic does not check it; the holder's mirror has a substrate tie across its middle.
 - An n-well on another net needs 1.8 um of space (NW.b1), and a pMOS gate 0.33 um to an n-well
   tap.
+
+Supply rejection at the ends of the supply range
+------------------------------------------------
+
+At the four sign-off corners the psrr row held with about 3 dB to spare, but slow devices with
+wcs passives at 1.32 V and 70 C gave 28.99 dB at 1 MHz, and fast devices against wcs passives at
+1.32 V and 70 C gave 28.91 dB. The sign-off corners run slow devices only at 1.08 V and fast
+devices only with bcs passives, so no run reached those cases. The row psrr_range of
+``signoff/channel.toml`` now runs the psrr bench at 1.08 and 1.32 V and at -20 and 70 C at each
+corner, and ``make crossings`` runs psrr at the five crossings.
+
+The cause, from AC runs of the sign-off run's psrr deck at ss, 70 C and both ends of the supply
+with 0 V probes in the drains of M4 and M7: the folding source's drain falls short of AVDD by
+the folding cascode's 1/A (33.7 mV/V at 1.08 V, 16.9 mV/V at 1.32 V, since the cascode's Vds
+grows with the supply while the fold stays near VBL), and M3's gate follows its drain through
+about 10% of its gate capacitance, as M3 sits within 70 to 90 mV of triode. The ripple current
+into the fold, in phase with AVDD, therefore halves from 2.9 to 1.6 uA/V between 1.08 and 1.32 V,
+while C7 draws a fixed 2.0 uA/V out of OUT. C7 under-cancels at the low supply and over-cancels at
+the high one. The cascode also carries about 1.3 uA/V in quadrature into the fold through about
+200 fF of gate-drain and drain capacitance, and the bias network's IB_VCAS, IB_SINK and IB_FOLD
+outputs add 0.006 to 0.023 V/V at OUT, through a lagging pbias1 node and ripple on nbias and
+IREF. At 1.08 V the folding branch has no headroom for a better cascode, so the row rests on a
+cancellation whose balance follows the supply.
+
+Three attempts, each run on scratch copies of the psrr deck of ``signoff sim signoff/channel.toml
+psrr --schematic`` at 20 combinations (tt, ss with wcs, ff with bcs, ss with bcs and ff with wcs,
+each at 1.08 and 1.32 V and -20 and 70 C), or with the extracted core at 24. None is in the
+design; the row stays pending.
+
+1. The bias network cleaned: a 330 kOhm and 3 pF filter between the pbias1 diode and the sink
+   and vcas mirrors, and 2.4 pF on nbias. IB_SINK's ripple at 1 MHz fell from 200 to 58 nA/V and
+   IB_VCAS's from 161 to 92 nA/V (tt, 70 C, 1.32 V), but the bias ripple was part of the balance
+   that C7 was sized against. With C7 at 6 um the extracted core gave 30.2 to 30.5 dB at the
+   1.32 V hot cases and 27.6 dB at ss with bcs passives, 70 C, 1.08 V; C7 at 5.5 or 6.5 um gave
+   26.1 and 28.2 dB at worst. The 330 kOhm filter also took the bias settling to 12.1 us at
+   ss_cold against the 10 us of the startup row; 55 kOhm and 8.4 pF kept it at 6.6 us.
+2. More hold on the folding source's gate and a wider source, to lower the 10% coupling: C1 with
+   two more 65 um squares (17 pF), or M3 at 832 um with M5 scaled, each with C7 at 3 to 7 um. The
+   worst case stayed at 25.5 to 28.9 dB.
+3. A gain-boosted folding cascode with C7 removed: a common-gate pMOS sensing the folding source's
+   drain against a filtered copy of IB_CASC, a cascoded nMOS load, a pMOS output stage from AVDD
+   on a short 100 to 150 um cascode, and Miller compensation. An ideal amplifier of gain 50 to 100
+   at 1 MHz in its place, with the bias network cleaned, gave 35 dB at worst; gain 30 gave
+   30.8 dB. The first transistor versions gave 26.3 dB at worst, because the booster's reference
+   rippled with IB_CASC's uncascoded sink and a source follower lost a fifth of its swing to body
+   effect. A two-stage version with a 600 kOhm reference filter met 31.2 dB at all 20
+   combinations in AC, but in the noise bench's transient at tt it oscillated at 82 MHz with OUT
+   between 0.31 and 0.47 V. The last version, with a nulling resistor, M3 and M5 twice as wide,
+   ten new devices in the preamplifier and the bias network cleaned, gave 31.08 dB at worst in AC
+   and settled after a 20 mV supply step at six corners, but its booster loop kept only 24 and
+   29 degrees of phase margin at -20 C and 1.32 V (ff with wcs passives, ss), and a version with
+   55 degrees or more gave 30.5 dB. It was not drawn, and its other rows were not run.
+
+The datasheet states where the row fails (Supply rejection). A fix needs the folding branch to
+carry less ripple at 1.08 V by design, not by a fixed cancellation: the booster above with its
+stability and layout closed, or more headroom for the folding cascode.

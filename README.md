@@ -45,6 +45,7 @@ lists every row that is unmet or unbuilt.
 | linearity_3fc (stretch) | tot_sweep | at most 10% | 1.9 | 4.4 | 2.7 | 4.8 |
 | tot_100fc | tot_sweep | 1.5 to 2.5 us | 2.115 | 2.124 | 2.159 | 2.102 |
 | psrr at 1 MHz | psrr | at least 30 dB | 33.9 | 33.9 | 36.3 | 36.1 |
+| psrr_range (project's own: lowest over 1.08 and 1.32 V, -20 and 70 C; unmet, pending) | psrr | at least 30 dB | 31.1 | 29.0 | 29.0 | 34.9 |
 | false_hits | ripple | 0 | 0 | 0 | 0 | 0 |
 | dispersion (30 samples) | threshold | sigma at most 0.3 fC | 0.098 fC | | | |
 | power | power | at most 800 uW | 450 uW | | | |
@@ -59,7 +60,9 @@ lists every row that is unmet or unbuilt.
 | slack_hold | counter_flow | at least 0 ns | 0.13 | | | |
 | route_violations | counter_flow | 0 | 0 | | | |
 
-The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
+The psrr_range row comes from `signoff sim signoff/channel.toml psrr` on commit "Supply
+rejection at both ends of the supply and temperature ranges: psrr_range row at every corner, psrr
+in the crossing runs; it misses at ss, 1.32 V, 70 C and stays pending". The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
 own configurations (`signoff/preamp.toml`, `signoff/feedback.toml`, `signoff/holder.toml`)
 pass DRC, LVS and their block rows in the same run; `doc/crossings.rst` holds the runs at the
 crossings of the corners, and `doc/layout_*.png` the three layouts. The model row is judged on
