@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl layout/labels.tcl $(wildcard layout/*.py)
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$@ was not written"; exit 1; }
 
-sim: netlists rtl
+sim: netlists rtl layout
 	@case " $(BENCHES) $(BLOCKS) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; one of: $(BENCHES) $(BLOCKS)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
@@ -106,7 +106,7 @@ datasheet: netlists layout linearity
 	tclsh scripts/datasheet.tcl $(DATASHEET) build/linearity/record.txt
 	for plot in $(PLOTS); do gnuplot -e "tables = '$(DATASHEET)'" doc/plots/$$plot.gp || exit 1; done
 
-run: netlists rtl
+run: netlists rtl layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 flow: setup
