@@ -498,3 +498,11 @@ design; the row stays pending.
 The datasheet states where the row fails (Supply rejection). A fix needs the folding branch to
 carry less ripple at 1.08 V by design, not by a fixed cancellation: the booster above with its
 stability and layout closed, or more headroom for the folding cascode.
+
+make run on a fresh clone
+-------------------------
+
+On a fresh clone ``make run`` stopped at once: signoff found no build/layout/preamp.gds, since the
+run and sim targets built the netlists and the counter but not the drawn layouts that the channel
+simulates. Both targets now depend on the layouts, and ``make run`` on a fresh clone with an empty
+HOME gives code 84 at tt.

@@ -62,7 +62,9 @@ lists every row that is unmet or unbuilt.
 
 The psrr_range row comes from `signoff sim signoff/channel.toml psrr` on commit "Supply
 rejection at both ends of the supply and temperature ranges: psrr_range row at every corner, psrr
-in the crossing runs; it misses at ss, 1.32 V, 70 C and stays pending". The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
+in the crossing runs; it misses at ss, 1.32 V, 70 C and stays pending".
+
+The design's nominal 2 fC setting of VTHR is 0.338 V with VBL at 0.38 V. The drawn blocks'
 own configurations (`signoff/preamp.toml`, `signoff/feedback.toml`, `signoff/holder.toml`)
 pass DRC, LVS and their block rows in the same run; `doc/crossings.rst` holds the runs at the
 crossings of the corners, and `doc/layout_*.png` the three layouts. The model row is judged on
